@@ -1,0 +1,69 @@
+* Jiaro whole bench: both channels, latch arrays and the decoder in the loop
+.include ../circuits/jiaro_pair.sp
+.include ../circuits/jiaro_core.sp
+.include ../circuits/jiaro_latches.sp
+
+.param t_record=60n t_first=165n t_level=130n level1=0.78 level2=0.85 level3=0.92
+.csparam t_record={t_record} t_first={t_first} t_level={t_level}
+
+* supply, bias, inputs and clock, each through its source impedance
+vsupply vdd_drive 0 {vdd}
+rsupply vdd_drive vdd_pin 1
+ibias vdd_drive ibias 20u
+* staircase: the first level also holds the decoder's reset and acquisition
+vinput vin_drive 0 pwl(0 {level1} {t_first} {level1} {t_first+1n} {level2}
++ {t_first+t_level} {level2} {t_first+t_level+1n} {level3})
+rinput vin_drive vin 50
+vcmsource vcm_drive 0 {vcm}
+rcm vcm_drive vcm 50
+vclock clk_drive 0 pulse(0 {vdd} 0.1n 50p 50p {0.5/fclk-50p} {1/fclk})
+rclock clk_drive clk 50
+vreset rst_drive 0 pwl(0 0 20n 0 20.05n {vdd})
+rreset rst_drive rst_n 50
+
+xdut vdd_pin 0 vin vcm ibias clk q_main0 q_main1 q_main2 q_main3 q_main4 q_main5 q_main6 q_main7
++ q_main8 q_main9 q_main10 q_main11 q_main12 q_main13 q_main14 q_half0 q_half1 q_half2 q_half3
++ q_half4 q_half5 q_half6 q_half7 q_half8 q_half9 q_half10 q_half11 q_half12 q_half13 q_half14 jiaro_pair
+
+* decoder: latch words in, counts out
+* one threshold at mid-supply: a clock passing through an unknown band would be counted twice
+.model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
+.model to_analog dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)
+.model frontend d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/jiaro_cosim.vvp"] delay=1e-12)
+aclock [ clk rst_n q_half14 q_half13 q_half12 q_half11 q_half10 q_half9 q_half8 q_half7 q_half6
++ q_half5 q_half4 q_half3 q_half2 q_half1 q_half0 q_main14 q_main13 q_main12 q_main11 q_main10
++ q_main9 q_main8 q_main7 q_main6 q_main5 q_main4 q_main3 q_main2 q_main1 q_main0 ]
++ [ dclk drst dqh14 dqh13 dqh12 dqh11 dqh10 dqh9 dqh8 dqh7 dqh6 dqh5 dqh4 dqh3 dqh2 dqh1 dqh0
++ dqm14 dqm13 dqm12 dqm11 dqm10 dqm9 dqm8 dqm7 dqm6 dqm5 dqm4 dqm3 dqm2 dqm1 dqm0 ] to_logic
+adecoder [ dclk drst dqh14 dqh13 dqh12 dqh11 dqh10 dqh9 dqh8 dqh7 dqh6 dqh5 dqh4 dqh3 dqh2 dqh1
++ dqh0 dqm14 dqm13 dqm12 dqm11 dqm10 dqm9 dqm8 dqm7 dqm6 dqm5 dqm4 dqm3 dqm2 dqm1 dqm0 ]
++ [ dvalid dslip_half dslip_main dch7 dch6 dch5 dch4 dch3 dch2 dch1 dch0 dcm7 dcm6 dcm5 dcm4
++ dcm3 dcm2 dcm1 dcm0 ] frontend
+acounts [ dvalid dslip_half dslip_main dch7 dch6 dch5 dch4 dch3 dch2 dch1 dch0 dcm7 dcm6 dcm5
++ dcm4 dcm3 dcm2 dcm1 dcm0 ]
++ [ word_valid slip_half slip_main ch7 ch6 ch5 ch4 ch3 ch2 ch1 ch0 cm7 cm6 cm5 cm4 cm3 cm2 cm1
++ cm0 ] to_analog
+
+* observables for the script
+bcount_main count_main 0 v=1*v(cm0)+2*v(cm1)+4*v(cm2)+8*v(cm3)+16*v(cm4)+32*v(cm5)+64*v(cm6)-128*v(cm7)
+bcount_half count_half 0 v=1*v(ch0)+2*v(ch1)+4*v(ch2)+8*v(ch3)+16*v(ch4)+32*v(ch5)+64*v(ch6)-128*v(ch7)
+bpower supply_mw 0 v=1e3*(v(vdd_pin)*(-i(vsupply)) + 1.2*20e-6 + v(vin)*(-i(vinput)) + v(vcm)*(-i(vcmsource)))
+
+* start with both rings kicked and the buffers at their operating point
+.ic v(xdut.ph_main0)=0 v(xdut.ph_half0)=0
+
+* decisions and ring edges are compared within one run, so a looser tolerance serves
+.option reltol=1e-3
+
+.save v(vin_drive) v(clk) v(xdut.ph_main0) v(xdut.ph_half0) v(count_main) v(count_half) v(supply_mw)
+.control
+let stop = t_first + 2 * t_level
+tran 10p $&stop
+let ph_main = v(xdut.ph_main0)
+let ph_half = v(xdut.ph_half0)
+set wr_singlescale
+set wr_vecnames
+wrdata whole.dat v(vin_drive) v(clk) ph_main ph_half v(count_main) v(count_half) v(supply_mw)
+echo "record_start $&t_record" > whole.events
+.endc
+.end

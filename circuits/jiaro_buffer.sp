@@ -1,0 +1,39 @@
+* Jiaro regulating buffer, folded-cascode error amplifier and PMOS pass device
+
+.subckt jiaro_buffer vdd vss inp fb vreg nbias
+
+* cascode bias
+xmbias_sink vcasp nbias vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 5 uA
+xmbias_casp vcasp vcasp vdd vdd sg13_lv_pmos w=2.6u l=1u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u $ top devices 20 to 30 mV out of triode
+xmbias_copy vcasn vcasp vdd vdd sg13_lv_pmos w=2.6u l=1u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u $ 5 uA
+xmbias_casn vcasn vcasn nsink vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmbias_nsink nsink nsink vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ weak inversion, low sink vdsat
+
+* input pair
+xmtail tail nbias vss vss sg13_lv_nmos w=12u l=1u ng=6 as=4.08p ad=4.08p ps=28.08u pd=28.08u $ 120 uA
+xmin_fb fold_fb fb tail vss sg13_lv_nmos w=56u l=1u ng=8 as=19.04p ad=19.04p ps=117.4u pd=117.4u $ gm 1 mS, area for flicker
+xmin_ref fold_ref inp tail vss sg13_lv_nmos w=56u l=1u ng=8 as=19.04p ad=19.04p ps=117.4u pd=117.4u $ input pole above 50 MHz
+
+* folded cascode
+* The NMOS side is cascoded to a far higher resistance than the PMOS side, so the pass
+* gate follows vdd at DC. Rail rejection is then at least A1 whatever the pass device gm/gds.
+xmtop_fb fold_fb mirror vdd vdd sg13_lv_pmos w=200u l=1u ng=20 as=68p ad=68p ps=413.6u pd=413.6u $ weak inversion for swing at fast
+xmtop_ref fold_ref mirror vdd vdd sg13_lv_pmos w=200u l=1u ng=20 as=68p ad=68p ps=413.6u pd=413.6u $ area for flicker
+xmcasp_fb mirror vcasp fold_fb vdd sg13_lv_pmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=124.1u pd=124.1u
+xmcasp_ref gate vcasp fold_ref vdd sg13_lv_pmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=124.1u pd=124.1u $ low vdsat at 10 uA
+xmcasn_fb mirror vcasn sink_fb vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmcasn_ref gate vcasn sink_ref vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmsink_fb sink_fb nsink vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u $ 10 uA
+xmsink_ref sink_ref nsink vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
+
+* pass device
+* The gate sits only 0.35 V below vdd at fast with vin 0.75 V. A wider pass device
+* buys saturation margin at slow but pushes the top cascode into triode at fast.
+xmpass vreg gate vdd vdd sg13_lv_pmos w=700u l=0.3u ng=70 as=238p ad=238p ps=1448u pd=1448u $ 130 mV across it at slow
+
+* compensation and decoupling
+xrzero gate miller vss rppd w=1u l=4u $ about 1 kohm, zero near unity gain
+xcmiller miller vreg cap_cmim w=42u l=42u $ 2.6 pF
+xcdecap vreg vss cap_cmim w=58u l=58u $ 5 pF against ring switching
+
+.ends jiaro_buffer

@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and got only the
+requirements and the plan. They worked concrete cases through it by reading and arithmetic and
+reported only faults that they could show. A second reading of the plan added three cases
+(rows 13 to 15). Each row names the run or test that covers it now, or says that its part is
+not built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The decode folds. With odd bits inverted, the count of ones goes 0 to 15 and back over one
+       ring period, so phases m and 29 - m read alike, and at 49 steps a sample the tracker drifts.
+     - high
+     - Index is ones - 1 in the filling half and 29 - ones in the emptying half. The half is taken
+       as the majority of b[0], b[1] and not b[14], because b[0] alone folded a wrong bit 0 by up
+       to 15 steps (see the design notes).
+     - RTL bench: all 30 states, a wrong bit at every position, all 32768 words. whole bench.
+   * - 2
+     - The LMS offset weight steps the wrong way, so the DC part of e grows each word and every
+       weight diverged by word 4,876 in a numpy run.
+     - high
+     - w0 steps with e, and g, w2, w3, w4 step against e times Dm to Dm^4.
+     - Not built yet (LMS); listed in ``signoff/pending``.
+   * - 3
+     - The span fails at fast. With an effective threshold near 0.33 V at ff and 105 C the span is
+       1.29 to 1.37, and longer devices lower the threshold.
+     - high
+     - Span budget of 1.5 at fast and at most 3.0 at slow. Ring devices at 0.13 um, where the
+       threshold of this kit is highest (0.41 V typical, 0.30 V fast, against 0.19 V and 0.08 V at
+       1 um).
+     - vco bench at every corner on the schematic.
+   * - 4
+     - The first stage runs out of headroom at slow. A five-transistor OTA cannot pull the pass
+       gate below Vin - Vtn, about 0.61 V at Vin = 0.95 V, while the gate must reach 0.42 to 0.54 V.
+     - high
+     - Symmetrical OTA, whose output reaches one saturation voltage from either rail.
+     - psrr and loop benches at slow, Vin 0.75 and 0.95 V.
+   * - 5
+     - Phase margin falls to 40 to 48 degrees at slow with Vin = 0.75 V, where the ring current and
+       the pass device's pole are lowest.
+     - high
+     - Design for 60 degrees at slow, 0.75 V, with unity gain 25 to 40 MHz at every corner.
+     - loop bench at every corner, Vin 0.75 and 0.95 V.
+   * - 6
+     - 60 dB of DC loop gain is not available, because the pass device drives the ring's own
+       conductance and adds only 9 to 15 dB.
+     - medium
+     - DC rejection is designed from the first stage (row 15), not from the loop gain.
+     - psrr bench at every corner.
+   * - 7
+     - The count tracker slips on a full-scale step at slow: with 100 MHz of loop bandwidth the
+       count moves 16.9 steps in one sample and the tracker stays 30 steps low.
+     - medium
+     - Unity gain at most 40 MHz, and a sticky slip flag for any count change above 12 steps.
+     - RTL bench: a 16-step change sets the flag, a 10-step change does not. The model's
+       full-scale step is not built yet.
+   * - 8
+     - A cubic correction leaves -62 to -66 dB at slow, where the ring runs 0.15 to 0.35 V above
+       threshold, and a three-parameter alpha-law fit hides it.
+     - high
+     - The engine adds w4 D^4, and the model's curve is a fifth-order polynomial fitted on
+       alternate points of a 21-point sweep and checked on all 21.
+     - Not built yet (LMS, model); the vco bench already sweeps 21 levels.
+   * - 9
+     - The settling figure measures noise: short-window harmonic bins sit near -87 dBc while the
+       converged distortion is -90 to -110 dB.
+     - high
+     - Settling is read from the weights applied to the noise-free curve every 256 words.
+     - Not built yet (model).
+   * - 10
+     - The whole-circuit figure carries the tracker's offset, a multiple of 30 set at reset, and a
+       comparison modulo 30 would hide a whole-turn slip.
+     - medium
+     - One continuous staircase. The figure compares level differences, folds only the first
+       level's offset, and reports any count jump above 14 steps as itself.
+     - Script tests: an offset of -60 passes, a planted slip fails, a folded decode fails.
+   * - 11
+     - CI does not fit 30 minutes: about 375 CPU-minutes of benches and one 35-minute whole run.
+     - high
+     - Benches budgeted from a timed core transient, latch replicas in the ring benches, a short
+       whole staircase from .ic.
+     - Per-bench wall times in the README.
+   * - 12
+     - Power margin is gone at the top of the range, since ring current doubles from 0.75 to
+       0.95 V.
+     - medium
+     - Ring current budgeted at 0.95 V. The whole bench prints the mean and each level's power.
+     - whole bench at tt.

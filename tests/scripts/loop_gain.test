@@ -1,0 +1,107 @@
+# Tests of the loop gain and phase margin figures
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. .. scripts loop_gain.tcl]
+
+# T(s) = t0 / ((1 + s/p1) (1 + s/p2)), as a list of {re im} at f
+proc model {t0 p1 p2 f} {
+    set w [expr {2 * acos(-1) * $f}]
+    # 1/((1 + j w/p1)(1 + j w/p2)) = 1/((1 - w^2/(p1 p2)) + j w (1/p1 + 1/p2))
+    set a [expr {1 - $w * $w / ($p1 * $p2)}]
+    set b [expr {$w * (1 / $p1 + 1 / $p2)}]
+    set d [expr {$a * $a + $b * $b}]
+    return [list [expr {$t0 * $a / $d}] [expr {-$t0 * $b / $d}]]
+}
+
+# Phase margin of the model by bisection on |T| = 1.
+proc exact {t0 p1 p2} {
+    set low 1e3
+    set high 1e10
+    for {set k 0} {$k < 200} {incr k} {
+        set middle [expr {sqrt($low * $high)}]
+        lassign [model $t0 $p1 $p2 $middle] re im
+        if {hypot($re, $im) > 1} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    lassign [model $t0 $p1 $p2 $low] re im
+    return [list $low [expr {180 + atan2($im, $re) * 180 / acos(-1)}]]
+}
+
+# Injection of tones into a loop with gain T: y = v / (1 + T), x = -T v / (1 + T), plus ripple on x.
+proc inject {folder t0 p1 p2 tones} {
+    set events [open [file join $folder loop.events] w]
+    puts $events "window_start 100e-9"
+    puts $events "window_stop 300e-9"
+    set index 0
+    foreach tone $tones {
+        puts $events "tone[incr index] $tone"
+    }
+    close $events
+    set parts {}
+    foreach tone $tones {
+        lassign [model $t0 $p1 $p2 $tone] tr ti
+        set dr [expr {1 + $tr}]
+        set di $ti
+        set d [expr {$dr * $dr + $di * $di}]
+        set yr [expr {$dr / $d}]
+        set yi [expr {-$di / $d}]
+        set xr [expr {-($tr * $yr - $ti * $yi)}]
+        set xi [expr {-($tr * $yi + $ti * $yr)}]
+        lappend parts [list $tone $xr $xi $yr $yi]
+    }
+    set channel [open [file join $folder loop.dat] w]
+    puts $channel "time v(loop_x) v(loop_y)"
+    set pi2 [expr {2 * acos(-1)}]
+    for {set k 0} {$k <= 31000} {incr k} {
+        set t [expr {$k * 10e-12}]
+        set x [expr {0.85 + 3e-3 * sin($pi2 * 563e6 * $t)}]
+        set y 0.85
+        foreach part $parts {
+            lassign $part f xr xi yr yi
+            set c [expr {cos($pi2 * $f * $t)}]
+            set s [expr {sin($pi2 * $f * $t)}]
+            set x [expr {$x + 2e-3 * ($xr * $c - $xi * $s)}]
+            set y [expr {$y + 2e-3 * ($yr * $c - $yi * $s)}]
+        }
+        puts $channel [format "%.5e %.9f %.9f" $t $x $y]
+    }
+    close $channel
+}
+
+test margin-two-pole {crossover and margin of a two-pole loop} -setup {
+    set folder [makeDirectory loop-two-pole]
+    inject $folder 300 [expr {2 * acos(-1) * 1e5}] [expr {2 * acos(-1) * 40e6}] {10e6 20e6 30e6 40e6 50e6 60e6 80e6}
+} -body {
+    lassign [loopgain::measure [file join $folder loop.dat] [file join $folder loop.events]] gains margin
+    lassign [exact 300 [expr {2 * acos(-1) * 1e5}] [expr {2 * acos(-1) * 40e6}]] crossover phase
+    list [expr {abs([lindex $margin 0] / $crossover - 1) < 0.05}] [expr {abs([lindex $margin 1] - $phase) < 2}] [format %.0f $phase]
+} -cleanup {
+    removeDirectory loop-two-pole
+} -result {1 1 58}
+
+test margin-sign {a loop of the wrong sign fails} -body {
+    loopgain::margin {{1e7 -1 5} {2e7 -2 -0.5} {3e7 -0.5 -0.5}}
+} -returnCodes error -match glob -result {*not negative feedback*}
+
+test margin-unwrap {phase is unwrapped past -180 degrees} -body {
+    # phases 0, -120, -200 (given as +160), -250
+    set points {}
+    foreach {f m p} {1e7 10 0 2e7 4 -120 3e7 0.8 160 4e7 0.3 110} {
+        set r [expr {$p * acos(-1) / 180}]
+        lappend points [list $f [expr {$m * cos($r)}] [expr {$m * sin($r)}]]
+    }
+    format %.1f [lindex [loopgain::margin $points] 1]
+} -result {-8.9}
+
+test margin-no-crossing {a loop gain above one at every tone fails} -body {
+    loopgain::margin {{1e7 10 0} {2e7 5 -1} {3e7 2 -1}}
+} -returnCodes error -match glob -result {*does not cross one*}
+
+test measure-missing {a missing file fails} -body {
+    loopgain::measure /nonexistent/loop.dat /nonexistent/loop.events
+} -returnCodes error -match glob -result {no events file*}
+
+cleanupTests

@@ -1,0 +1,87 @@
+# Tests of the rail rejection figures
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. .. scripts psrr.tcl]
+
+# vdd steps by 20 mV at 200 ns and carries a 1 MHz tone of 20 mV from 300 ns;
+# vreg follows with the given DC and 1 MHz gains, the half channel with other gains, plus ring ripple.
+proc rail {folder dcMain toneMain dcHalf toneHalf {tone 20e-3}} {
+    set events [open [file join $folder psrr.events] w]
+    foreach {name value} {before_start 100e-9 before_stop 195e-9 after_start 250e-9 after_stop 295e-9 tone_start 300e-9 tone_hz 1e6} {
+        puts $events "$name $value"
+    }
+    close $events
+    set channel [open [file join $folder psrr.dat] w]
+    puts $channel "time v(vdd_pin) v(vreg_main) v(vreg_half) v(ph_main) v(ph_half)"
+    set pi2 [expr {2 * acos(-1)}]
+    for {set k 0} {$k <= 130000} {incr k} {
+        set t [expr {$k * 10e-12}]
+        set step [expr {$t < 200e-9 ? 0 : 20e-3}]
+        set wave [expr {$t < 300e-9 ? 0 : $tone * sin($pi2 * 1e6 * ($t - 300e-9))}]
+        set main [expr {0.85 + $step * $dcMain + $wave * $toneMain + 2e-3 * sin($pi2 * 563e6 * $t)}]
+        set half [expr {0.80 + $step * $dcHalf + $wave * $toneHalf + 2e-3 * sin($pi2 * 611e6 * $t)}]
+        puts $channel [format "%.5e %.7f %.9f %.9f %.5f %.5f" $t [expr {1.2 + $step + $wave}] $main $half \
+                           [expr {0.4 + 0.4 * sin($pi2 * 563e6 * $t)}] [expr {0.4 + 0.4 * sin($pi2 * 611e6 * $t)}]]
+    }
+    close $channel
+}
+
+test psrr-known {known rejections come back, main and half apart} -setup {
+    set folder [makeDirectory psrr-known]
+    rail $folder 0.002 0.03 0.01 0.1
+} -body {
+    set figures [psrr::measure [file join $folder psrr.dat] [file join $folder psrr.events]]
+    lmap {channel name} {main dc_db main f1m_db half dc_db half f1m_db} {format %.1f [dict get $figures $channel $name]}
+} -cleanup {
+    removeDirectory psrr-known
+} -result {54.0 30.5 40.0 20.0}
+
+test psrr-sign {a vreg that falls with the rail gives the same figure} -setup {
+    set folder [makeDirectory psrr-sign]
+    rail $folder -0.002 -0.03 0.01 0.1
+} -body {
+    set figures [psrr::measure [file join $folder psrr.dat] [file join $folder psrr.events]]
+    format %.1f [dict get $figures main dc_db]
+} -cleanup {
+    removeDirectory psrr-sign
+} -result 54.0
+
+test psrr-no-tone {a rail without its tone fails} -setup {
+    set folder [makeDirectory psrr-no-tone]
+    rail $folder 0.002 0.03 0.01 0.1 0
+} -body {
+    psrr::measure [file join $folder psrr.dat] [file join $folder psrr.events]
+} -cleanup {
+    removeDirectory psrr-no-tone
+} -returnCodes error -match glob -result {the rail carries*}
+
+test psrr-no-channel {a file with the rail alone fails} -setup {
+    set folder [makeDirectory psrr-no-channel]
+    rail $folder 0.002 0.03 0.01 0.1
+    set channel [open [file join $folder psrr.dat] w]
+    puts $channel "time v(vdd_pin)"
+    puts $channel "0 1.2"
+    puts $channel "1e-9 1.2"
+    close $channel
+} -body {
+    psrr::measure [file join $folder psrr.dat] [file join $folder psrr.events]
+} -cleanup {
+    removeDirectory psrr-no-channel
+} -returnCodes error -match glob -result {*holds no channel*}
+
+test psrr-events {a missing events file fails} -body {
+    psrr::measure /nonexistent/psrr.dat /nonexistent/psrr.events
+} -returnCodes error -match glob -result {no events file*}
+
+test psrr-garbled-events {a garbled events file fails} -setup {
+    set folder [makeDirectory psrr-garbled]
+    set channel [open [file join $folder psrr.events] w]
+    puts $channel "before_start 1e-7 extra"
+    close $channel
+} -body {
+    psrr::measure [file join $folder psrr.dat] [file join $folder psrr.events]
+} -cleanup {
+    removeDirectory psrr-garbled
+} -returnCodes error -match glob -result {*cannot read*}
+
+cleanupTests
