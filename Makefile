@@ -13,11 +13,12 @@ cosim:
 
 # whole circuit at one corner; the script prints each decoded level
 whole: cosim
-	signoff sim signoff/jiaro.toml whole --corner $(CORNER)
+	signoff sim signoff/jiaro.toml whole --corner $(CORNER) --out build/sim/whole-$(CORNER)
+	@grep -h "^level" build/sim/whole-$(CORNER)/spec/whole/$(CORNER)/post.log
 
 # any bench while designing, e.g. make bench BENCH=vco CORNER=fast
 bench: cosim
-	signoff sim signoff/jiaro.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/jiaro.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
 
 test: test-scripts test-rtl signoff
 

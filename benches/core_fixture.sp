@@ -19,5 +19,3 @@ xcore vdd_pin 0 vin vhalf nbias vreg_main vreg_half
 + ph_half0 ph_half1 ph_half2 ph_half3 ph_half4 ph_half5 ph_half6 ph_half7
 + ph_half8 ph_half9 ph_half10 ph_half11 ph_half12 ph_half13 ph_half14 jiaro_core
 
-* kick both rings out of the metastable operating point
-.ic v(ph_main0)=0 v(ph_half0)=0

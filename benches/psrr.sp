@@ -21,26 +21,29 @@ rinput vin_drive vin 50
 xchannel vdd_pin 0 clk vin vreg vreg nbias ph0 bench_channel
 
 .ic v(ph0)=0
-.save v(vdd_pin) v(vreg) v(ph0)
+.save v(vdd_pin) v(vreg) v(ph0) v(xchannel.xbuffer.gate)
 .control
-let stop = t_tone + 100e-9 + 1/f_tone
+let stop = t_tone + 50e-9 + 0.5/f_tone
 tran 10p $&stop
 let vdd_pin = v(vdd_pin)
 let vreg_main = v(vreg)
 let ph_main = v(ph0)
+let gate_main = v(xchannel.xbuffer.gate)
 set wr_singlescale
 set wr_vecnames
-wrdata psrr.dat vdd_pin vreg_main ph_main
+wrdata psrr.dat vdd_pin vreg_main ph_main gate_main
 
-* 50 ns windows before the step and before the tone; one tone period after 100 ns of settling
+* 50 ns windows before the step and before the tone. The tone is fitted over half its period
+* after 50 ns of settling, since a whole period doubled the run.
 let before_start = t_step - 50e-9
 let after_start = t_tone - 50e-9
-let tone_start = t_tone + 100e-9
+let tone_start = t_tone + 50e-9
 echo "before_start $&before_start" > psrr.events
 echo "before_stop $&t_step" >> psrr.events
 echo "after_start $&after_start" >> psrr.events
 echo "after_stop $&t_tone" >> psrr.events
 echo "tone_start $&tone_start" >> psrr.events
+echo "tone_stop $&stop" >> psrr.events
 echo "tone_hz $&f_tone" >> psrr.events
 .endc
 .end

@@ -22,6 +22,14 @@ vinput vin_drive 0 pwl(0 {vin_min} 140n {vin_min} 141n {vin_min+1*0.01}
 + 900n {vin_min+19*0.01} 901n {vin_min+20*0.01})
 rinput vin_drive vin 50
 
+* Both rings start from alternating levels. Holding one node alone left the operating point
+* unsolved at slow, and with no hold the rings would sit at their metastable point.
+.ic v(ph_main0)=0 v(ph_main1)=0.7 v(ph_main2)=0 v(ph_main3)=0.7 v(ph_main4)=0 v(ph_main5)=0.7
++ v(ph_main6)=0 v(ph_main7)=0.7 v(ph_main8)=0 v(ph_main9)=0.7 v(ph_main10)=0 v(ph_main11)=0.7
++ v(ph_main12)=0 v(ph_main13)=0.7 v(ph_main14)=0 v(ph_half0)=0 v(ph_half1)=0.7 v(ph_half2)=0
++ v(ph_half3)=0.7 v(ph_half4)=0 v(ph_half5)=0.7 v(ph_half6)=0 v(ph_half7)=0.7 v(ph_half8)=0
++ v(ph_half9)=0.7 v(ph_half10)=0 v(ph_half11)=0.7 v(ph_half12)=0 v(ph_half13)=0.7 v(ph_half14)=0
+
 * frequency steps of 1 % need no tighter tolerance than this
 .option reltol=1e-3
 

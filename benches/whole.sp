@@ -49,8 +49,14 @@ bcount_main count_main 0 v=1*v(cm0)+2*v(cm1)+4*v(cm2)+8*v(cm3)+16*v(cm4)+32*v(cm
 bcount_half count_half 0 v=1*v(ch0)+2*v(ch1)+4*v(ch2)+8*v(ch3)+16*v(ch4)+32*v(ch5)+64*v(ch6)-128*v(ch7)
 bpower supply_mw 0 v=1e3*(v(vdd_pin)*(-i(vsupply)) + 1.2*20e-6 + v(vin)*(-i(vinput)) + v(vcm)*(-i(vcmsource)))
 
-* start with both rings kicked and the buffers at their operating point
-.ic v(xdut.ph_main0)=0 v(xdut.ph_half0)=0
+* both rings start from alternating levels, the buffers from their operating point
+.ic v(xdut.ph_main0)=0 v(xdut.ph_main1)=0.7 v(xdut.ph_main2)=0 v(xdut.ph_main3)=0.7
++ v(xdut.ph_main4)=0 v(xdut.ph_main5)=0.7 v(xdut.ph_main6)=0 v(xdut.ph_main7)=0.7 v(xdut.ph_main8)=0
++ v(xdut.ph_main9)=0.7 v(xdut.ph_main10)=0 v(xdut.ph_main11)=0.7 v(xdut.ph_main12)=0
++ v(xdut.ph_main13)=0.7 v(xdut.ph_main14)=0 v(xdut.ph_half0)=0 v(xdut.ph_half1)=0.7
++ v(xdut.ph_half2)=0 v(xdut.ph_half3)=0.7 v(xdut.ph_half4)=0 v(xdut.ph_half5)=0.7 v(xdut.ph_half6)=0
++ v(xdut.ph_half7)=0.7 v(xdut.ph_half8)=0 v(xdut.ph_half9)=0.7 v(xdut.ph_half10)=0
++ v(xdut.ph_half11)=0.7 v(xdut.ph_half12)=0 v(xdut.ph_half13)=0.7 v(xdut.ph_half14)=0
 
 * decisions and ring edges are compared within one run, so a looser tolerance serves
 .option reltol=1e-3

@@ -4,6 +4,53 @@ Design notes
 Each note is a failure met while designing, with its cause and the fix. Figures come from the
 schematic at the corner named, simulated in ngspice with the PDK's models.
 
+Buffer
+------
+
+Symmetrical OTA out of headroom
+   At slow (ss, 1.08 V, -40 C) the PMOS mirror diode of the symmetrical OTA needs 0.55 to 0.74 V,
+   which leaves the input device's drain below its source plus its saturation voltage at
+   Vin = 0.95 V. The first stage is now a folded cascode with an NMOS input pair, and the fold
+   nodes sit 0.15 to 0.2 V below vdd.
+
+Mirror at the bottom ran out of room at fast
+   With the low-voltage cascode mirror on the NMOS side, the mirror device had only 0.15 to 0.2 V
+   of gate overdrive beyond its saturation voltage at fast, with no room for the cascode. The
+   mirror moved to the PMOS top, and the NMOS side became plain cascoded current sinks.
+
+Pass gate did not follow the rail
+   A first stage whose output is referred to ground makes the pass device see every millivolt of
+   vdd as gate drive, so DC rejection falls to the first stage's gain. The NMOS side of the folded
+   cascode now has a much higher output resistance than the PMOS side, so the pass gate follows
+   vdd at DC (0.91 to 1.00 of a rail step in the AC analysis), and the first stage's gain is 54.7
+   to 63.2 dB over the corners.
+
+Pass device at minimum length
+   At 0.13 um the pass gate had to travel from 0.46 to 0.98 V across the corners, and the device
+   was not saturated at slow with 130 mV across it. It is now 700 um wide at 0.3 um, where the
+   threshold spread between slow and fast is smaller. At slow with Vin = 0.95 V it is still only
+   2 mV past its saturation voltage (gm/gds about 10); a wider device would push the top cascode
+   into triode at fast.
+
+Top mirror in strong inversion
+   A 40u/1u top mirror had 0.25 V of saturation voltage at fast, which put the output cascode in
+   triode and left 29 dB of first-stage gain. It is 200u/1u in weak inversion.
+
+Flicker noise of the top mirror
+   The first cut had 22.4 uV rms input-referred noise from 1 kHz to 2.5 MHz, mostly the top
+   mirror's flicker noise. Four times its area gives 17.5 uV at tt. The larger mirror pole cost
+   phase margin (54 degrees), won back with a 1 kohm nulling resistor and a retuned Miller
+   capacitor.
+
+Bias currents off by 30 %
+   The bias diode and the current sinks had different finger widths, and the narrow-width effect
+   gave 30 % more current than the width ratios. Every mirror now uses equal finger widths.
+
+Slow upward slew
+   Only the 10 uA sink current pulls the pass gate down, which limits the upward slew of vreg to
+   about 3.8 V/us. A full-scale upward step takes about 70 ns, and start-up at slow takes 322 to
+   373 ns. This is open: doubling the sinks would cost about 20 uA and 1.5 dB of first-stage gain.
+
 Ring
 ----
 

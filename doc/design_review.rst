@@ -42,7 +42,9 @@ not built yet and stands in ``signoff/pending``.
      - The first stage runs out of headroom at slow. A five-transistor OTA cannot pull the pass
        gate below Vin - Vtn, about 0.61 V at Vin = 0.95 V, while the gate must reach 0.42 to 0.54 V.
      - high
-     - Symmetrical OTA, whose output reaches one saturation voltage from either rail.
+     - The plan's symmetrical OTA ran out of headroom at slow as well, so the first stage is a
+       folded cascode with an NMOS input pair (see the design notes). Its output reaches the
+       0.53 V that the pass gate needs at slow with Vin = 0.95 V.
      - psrr and loop benches at slow, Vin 0.75 and 0.95 V.
    * - 5
      - Phase margin falls to 40 to 48 degrees at slow with Vin = 0.75 V, where the ring current and
@@ -54,7 +56,8 @@ not built yet and stands in ``signoff/pending``.
      - 60 dB of DC loop gain is not available, because the pass device drives the ring's own
        conductance and adds only 9 to 15 dB.
      - medium
-     - DC rejection is designed from the first stage (row 15), not from the loop gain.
+     - DC rejection is designed from the first stage and the pass gate following vdd (row 15),
+       not from the loop gain.
      - psrr bench at every corner.
    * - 7
      - The count tracker slips on a full-scale step at slow: with 100 MHz of loop bandwidth the
@@ -95,3 +98,31 @@ not built yet and stands in ``signoff/pending``.
      - medium
      - Ring current budgeted at 0.95 V. The whole bench prints the mean and each level's power.
      - whole bench at tt.
+   * - 13
+     - Separate DC trackers give the two channels different origins, so one polynomial cannot
+       linearise both. At slow with a span of 3.0 and a -3 dBFS tone centred at 0.83 V, the
+       origins differ by about 9 mV and HD2 lands near -57 dB after convergence. A tone centred on
+       vcm hides it.
+     - high
+     - Both channels must keep one origin: align their multiples of 30, subtract one shared
+       offset and let w0 take the rest. The model bench needs off-centre tones.
+     - Not built yet (DC tracker, model); the rule stands in ``signoff/pending``.
+   * - 14
+     - With a quiet input the gain weight g drifts without limit: E[e Dm] is -sigma^2 whatever g
+       is, so g gains mu sigma^2 every word, and a returning tone then pulls w3 and gives HD3 near
+       -35 dB until the weights reconverge.
+     - medium
+     - Freeze the weight updates while the windowed power of Dm is below a threshold well above
+       the noise, and saturate g. The engine bench needs a tone, long idle, tone case.
+     - Not built yet (LMS); the rule stands in ``signoff/pending``.
+   * - 15
+     - The symmetrical OTA does not make the pass gate follow vdd: its two PMOS output
+       conductances cancel, the gate stays referred to ground, and DC rejection is only the first
+       stage's gain, about 40 dB against the 50 dB required.
+     - high
+     - The symmetrical OTA was dropped for headroom at slow before its rejection was measured.
+       The folded-cascode first stage has an NMOS side of much higher output resistance than its
+       PMOS side, so the pass gate follows vdd at DC, and its gain is at least 54.7 dB at every
+       corner. The pass device's gm/gds is not counted.
+     - psrr bench at every corner, Vin 0.75 and 0.95 V (the row psrr_dc), which also prints the
+       pass gate's share of the rail step (gate_ratio).

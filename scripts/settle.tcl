@@ -4,13 +4,10 @@ source [file join [file dirname [info script]] wave.tcl]
 
 namespace eval settle {}
 
-# Per-period means of vreg: {end mean} for each ring period.
+# Per-period means of vreg: {time mean} for each ring period, at the period's middle.
 proc settle::periods {times values crossings} {
-    set result {}
-    foreach start [lrange $crossings 0 end-1] stop [lrange $crossings 1 end] {
-        lappend result [list $stop [wave::mean $times $values $start $stop]]
-    }
-    return $result
+    lassign [wave::period_means $times $values $crossings] middles means
+    return [lmap middle $middles mean $means {list $middle $mean}]
 }
 
 # Time from the start of the supply ramp until every later ring period averages within

@@ -153,6 +153,83 @@ proc wave::tone {times values start stop frequency} {
     return [list [expr {2.0 * $cosine / $length}] [expr {-2.0 * $sine / $length}]]
 }
 
+# As wave::tone, but by least squares over a window of any length: v(t) is fitted with a constant,
+# a straight line and the tone, so a window shorter than one period still gives the tone's amplitude.
+proc wave::fit_tone {times values start stop frequency} {
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set middle [expr {0.5 * ($start + $stop)}]
+    set points [list [list $start [wave::at $times $values $start]]]
+    foreach time $times value $values {
+        if {$time > $start && $time < $stop} {
+            lappend points [list $time $value]
+        }
+    }
+    lappend points [list $stop [wave::at $times $values $stop]]
+    set size 4
+    set gram [lrepeat $size [lrepeat $size 0.0]]
+    set right [lrepeat $size 0.0]
+    set previous ""
+    foreach point $points {
+        lassign $point time value
+        set basis [list 1.0 [expr {($time - $middle) / ($stop - $start)}] [expr {cos($omega * $time)}] [expr {sin($omega * $time)}]]
+        if {$previous ne ""} {
+            lassign $previous lastTime lastValue lastBasis
+            set weight [expr {0.5 * ($time - $lastTime)}]
+            for {set i 0} {$i < $size} {incr i} {
+                set term [expr {$weight * ($value * [lindex $basis $i] + $lastValue * [lindex $lastBasis $i])}]
+                lset right $i [expr {[lindex $right $i] + $term}]
+                for {set j 0} {$j < $size} {incr j} {
+                    set term [expr {$weight * ([lindex $basis $i] * [lindex $basis $j] + [lindex $lastBasis $i] * [lindex $lastBasis $j])}]
+                    lset gram $i $j [expr {[lindex $gram $i $j] + $term}]
+                }
+            }
+        }
+        set previous [list $time $value $basis]
+    }
+    set solution [wave::solve $gram $right]
+    return [list [lindex $solution 2] [expr {-[lindex $solution 3]}]]
+}
+
+# Solves the linear system a x = b by Gaussian elimination with partial pivoting.
+proc wave::solve {a b} {
+    set size [llength $b]
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $a $row $column]) > abs([lindex $a $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $a $pivot $column]) < 1e-300} {
+            error "singular system in a fit"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $a $pivot]
+            lset a $pivot [lindex $a $column]
+            lset a $column $swap
+            set swap [lindex $b $pivot]
+            lset b $pivot [lindex $b $column]
+            lset b $column $swap
+        }
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $a $row $column] / [lindex $a $column $column]}]
+            for {set k $column} {$k < $size} {incr k} {
+                lset a $row $k [expr {[lindex $a $row $k] - $factor * [lindex $a $column $k]}]
+            }
+            lset b $row [expr {[lindex $b $row] - $factor * [lindex $b $column]}]
+        }
+    }
+    set x [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $b $row]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $a $row $k] * [lindex $x $k]}]
+        }
+        lset x $row [expr {$sum / [lindex $a $row $row]}]
+    }
+    return $x
+}
+
 # As wave::tone, with a Hann window over [start, stop]; a tone on a bin keeps its amplitude,
 # and leakage from tones off the bin grid (ring ripple) falls off fast.
 proc wave::hann_tone {times values start stop frequency} {
@@ -175,6 +252,54 @@ proc wave::inside {crossings start stop} {
         }
     }
     return $found
+}
+
+# Running trapezoid integral of v(t), one entry per sample.
+proc wave::cumulative {times values} {
+    set sum 0.0
+    set result [list 0.0]
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        set sum [expr {$sum + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+        lappend result $sum
+    }
+    return $result
+}
+
+# The running integral at any time t inside the waveform.
+proc wave::cumulative_at {times values running t} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set v0 [lindex $values $low]
+    set vt [wave::at $times $values $t]
+    return [expr {[lindex $running $low] + 0.5 * ($v0 + $vt) * ($t - $t0)}]
+}
+
+# Mean of each ring period: {times means}, each at the middle of its period, which takes out the
+# ring's own ripple.
+proc wave::period_means {times values crossings} {
+    set running [wave::cumulative $times $values]
+    set middles {}
+    set means {}
+    set previous ""
+    foreach crossing $crossings {
+        set now [wave::cumulative_at $times $values $running $crossing]
+        if {$previous ne ""} {
+            lassign $previous start area
+            lappend middles [expr {0.5 * ($start + $crossing)}]
+            lappend means [expr {($now - $area) / ($crossing - $start)}]
+        }
+        set previous [list $crossing $now]
+    }
+    return [list $middles $means]
 }
 
 # Mean over the whole ring periods inside [start, stop], from the ring's rising crossings.
