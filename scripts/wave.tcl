@@ -79,16 +79,10 @@ proc wave::crossings {times values level {direction rise}} {
     return $found
 }
 
-# Value at time t, by linear interpolation (held at the ends).
-proc wave::at {times values t} {
+# Index of the last sample at or before t (0 before the first).
+proc wave::index {times t} {
     set low 0
     set high [expr {[llength $times] - 1}]
-    if {$t <= [lindex $times 0]} {
-        return [lindex $values 0]
-    }
-    if {$t >= [lindex $times end]} {
-        return [lindex $values end]
-    }
     while {$high - $low > 1} {
         set middle [expr {($low + $high) / 2}]
         if {[lindex $times $middle] <= $t} {
@@ -97,6 +91,19 @@ proc wave::at {times values t} {
             set high $middle
         }
     }
+    return $low
+}
+
+# Value at time t, by linear interpolation (held at the ends).
+proc wave::at {times values t} {
+    if {$t <= [lindex $times 0]} {
+        return [lindex $values 0]
+    }
+    if {$t >= [lindex $times end]} {
+        return [lindex $values end]
+    }
+    set low [wave::index $times $t]
+    set high [expr {$low + 1}]
     set t0 [lindex $times $low]
     set t1 [lindex $times $high]
     set v0 [lindex $values $low]
@@ -267,16 +274,7 @@ proc wave::cumulative {times values} {
 
 # The running integral at any time t inside the waveform.
 proc wave::cumulative_at {times values running t} {
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $t} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
+    set low [wave::index $times $t]
     set t0 [lindex $times $low]
     set v0 [lindex $values $low]
     set vt [wave::at $times $values $t]
