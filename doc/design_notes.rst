@@ -109,3 +109,30 @@ Clock counted twice by the bridge
 Wide cosimulation vectors
    A 51-bit output vector hung ngspice, while 32 bits worked. The wrapper brings out only the
    counts, the slip flags and the word strobe (19 bits).
+
+Benches
+-------
+
+Whole-circuit counts lagged the ring
+   The first whole run at tt gave 0.85 LSB. The main channel's 70 mV steps take about 40 ns to
+   settle, because vreg slews upward slowly, and the front end's count trails the latch decision
+   by 6 clocks, so the counts read in a window held decisions from 6 clocks earlier than the
+   ring edges counted in it. The script now takes the ring's rate over the decisions that the
+   counts hold, and the same run gives 0.040 LSB.
+
+Operating point failed at slow
+   With one ring node held by .ic, the transient's operating point at slow failed after gmin and
+   source stepping ("timestep too small"), although a plain operating point converged. The vco
+   and whole benches now start both rings from alternating levels on all 15 nodes.
+
+psrr bench timed out
+   One period of the 1 MHz tone after the DC step made a run of 1.45 us, which did not finish in
+   30 minutes with the machine loaded. The tone is now fitted over half a period (a constant, a
+   slope and the tone, on per-ring-period means of vreg), and the bench uses one channel built
+   from its cells, since the half channel's input lies inside the main channel's range.
+
+Whole-circuit run time
+   The channel pair with 30 latches costs about 3.5 s of CPU per simulated ns at reltol 1e-4,
+   from about 120 accepted time points and 4 Newton iterations per ns. The whole bench runs at
+   reltol 1e-3, which halves that. It compares latch decisions and ring edges of one run, so the
+   tolerance moves both alike.

@@ -3,7 +3,7 @@
 Jiaro is analog IP for IHP SG13G2: a pair of supply-controlled ring-oscillator first-order
 delta-sigma ADC channels, meant to sit beside busy digital logic on a 1.2 V supply. Each channel's
 regulating buffer sets the supply of a 15-stage inverter ring to the input voltage (0.75 to 0.95 V),
-the ring turns that voltage into phase, and StrongARM-style latches sample the 15 phases at
+the ring turns that voltage into phase, and double-tail latches sample the 15 phases at
 320 MHz. The main channel sees Vin and the half channel sees (Vin + Vcm)/2 through an rppd
 divider, so twice the half output minus the main output holds only distortion and gain mismatch.
 A SystemVerilog engine decodes the phases, tracks the counts and decimates them. Its background
@@ -42,7 +42,7 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | Bench | What runs | Figures |
 |---|---|---|
 | vco | jiaro_core with latch input replicas, 21 levels of 10 mV, 40 ns each | span_ratio, falling_steps |
-| psrr | one channel from its cells, a 50 mV step on vdd, then one period of a 20 mV tone at 1 MHz | dc_db, f1m_db |
+| psrr | one channel from its cells, a 50 mV step on vdd, then a 20 mV tone at 1 MHz fitted over half a period | dc_db, f1m_db, gate_ratio |
 | loop | one channel with its feedback wire opened, seven injected tones from 10 to 80 MHz | pm_deg, ugf_mhz |
 | startup | jiaro_core, vdd and ibias ramped in 100 ns, Vin at 0.95 V | settle_ns |
 | whole | jiaro_pair with the front end in Icarus through d_cosim, a staircase of 0.78, 0.85 and 0.92 V | code_error_lsb, analog_mw |
