@@ -20,11 +20,41 @@ and is not built yet.
 
 ## Results
 
-RESULTS
+Figures from `signoff run signoff/jiaro.toml` as `make test` ran it in CI on a clean clone of
+this project on 2026-12-19, all from the schematic. Worst values over both inputs (0.75 and
+0.95 V) where a row names them.
 
-Every figure above comes from the schematic (ngspice, the PDK's models, junction areas and
-estimated wire loads), since nothing is drawn yet. Rows that are not met or not built are listed
-with their reasons in `signoff/pending`.
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| span, f(0.95 V)/f(0.75 V) | at least 1.4 | 2.09 | 2.82 | 1.68 |
+| monotonic, falling 10 mV steps | 0 | 0 | 0 | 0 |
+| psrr_dc | at least 50 dB | 75.9 | 97.1 | 75.0 |
+| psrr_1mhz | at least 26 dB | 33.2 | 33.6 | 32.7 |
+| phase_margin | at least 55 deg | 69.7 | 66.4 | 70.0 |
+| startup | at most 1000 ns | 203 | 354 | 136 |
+| function_tt, function (code error) | at most 0.1 LSB | 0.028 | 0.032 | 0.030 |
+| power, mean over the staircase | at most 6 mW | 3.27 | | |
+| model_agreement, settling, sndr, thd_gain | | not built | not built | not built |
+| logic_bench, logic_reference, logic_reset | | not built | | |
+| flow_setup, flow_hold, flow_violations, flow_period, flow_derate | | not built | | |
+
+The same run gives, beside the rows:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| ring frequency at 0.75 / 0.85 / 0.95 V (vco bench), MHz | 354 / 541 / 741 | 191 / 351 / 540 | 588 / 788 / 992 |
+| loop unity gain, MHz | 30.6 to 30.7 | 30.3 to 32.6 | 27.0 to 27.2 |
+| pass gate step over rail step at DC (gate_ratio) | 1.01 to 1.03 | 1.02 to 1.07 | 1.01 to 1.03 |
+| whole-circuit power at 0.78 / 0.85 / 0.92 V, mW | 2.72 / 3.25 / 3.84 | 1.73 / 2.11 / 2.63 | 4.11 / 4.89 / 5.62 |
+| 2 x half - main, mean counts at the three levels | 20.48 / 21.35 / 21.45 | 2.58 / 3.84 / 3.87 | 14.16 / 14.77 / 14.94 |
+
+The split observable carries each channel's tracker offset (a multiple of 30 set at reset), so
+only its change across levels means anything: it moves by 1.0, 1.3 and 0.8 counts, which is the
+distortion and gain mismatch that the calibration will remove.
+
+Every figure comes from the schematic (ngspice, the PDK's models, junction areas and estimated
+wire loads), since nothing is drawn yet, and nothing yet comes from the model. Rows that are not
+met or not built are listed with their reasons in `signoff/pending`.
 
 ## Use
 
@@ -51,7 +81,21 @@ The benches share one set of waveform routines (`scripts/wave.tcl`). Each bench'
 the waveforms that its deck writes and prints the figures, and has tests on synthetic signals in
 `tests/scripts`.
 
-WALLTIMES
+A 100 ns transient of jiaro_core with its latch replicas took 179 s at tt with reltol 1e-4, on
+this eight-core machine while other simulations ran, and the bench lengths were set from it. Wall times per run in the CI run above, with eight runs
+sharing the eight cores:
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| vco | 14.4 min | 16.2 min | 15.5 min |
+| psrr, Vin 0.75 / 0.95 V | 6.5 / 15.8 min | 5.9 / 13.9 min | 11.1 / 15.9 min |
+| loop, Vin 0.75 / 0.95 V | 2.5 / 6.3 min | 2.3 / 4.8 min | 3.8 / 5.9 min |
+| startup | 7.9 min | 8.6 min | 8.2 min |
+| whole | 25.0 min | 20.1 min | 31.7 min |
+
+The spec check took 50 minutes and the whole CI run about 54, over the 30 minutes that CI aims
+at. The whole bench dominates: the pair with its 30 latches costs about 3.5 s of CPU per
+simulated ns.
 
 ## Files
 
