@@ -114,6 +114,18 @@ proc wave::at {times values t} {
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
+# The samples inside [start, stop] as {t v} pairs, with the window's ends interpolated.
+proc wave::window_points {times values start stop} {
+    set points [list [list $start [wave::at $times $values $start]]]
+    foreach time $times value $values {
+        if {$time > $start && $time < $stop} {
+            lappend points [list $time $value]
+        }
+    }
+    lappend points [list $stop [wave::at $times $values $stop]]
+    return $points
+}
+
 # Integral of v(t) * weight(t) over [start, stop] by the trapezoid rule, the window cut exactly.
 # weight is a lambda of one argument (time), or "" for a weight of one.
 proc wave::integral {times values start stop {weight ""}} {
@@ -123,13 +135,7 @@ proc wave::integral {times values start stop {weight ""}} {
     if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
         error "window $start to $stop lies outside the waveform ([lindex $times 0] to [lindex $times end])"
     }
-    set points [list [list $start [wave::at $times $values $start]]]
-    foreach time $times value $values {
-        if {$time > $start && $time < $stop} {
-            lappend points [list $time $value]
-        }
-    }
-    lappend points [list $stop [wave::at $times $values $stop]]
+    set points [wave::window_points $times $values $start $stop]
     set sum 0.0
     set previous ""
     foreach point $points {
@@ -165,13 +171,7 @@ proc wave::tone {times values start stop frequency} {
 proc wave::fit_tone {times values start stop frequency} {
     set omega [expr {2.0 * acos(-1) * $frequency}]
     set middle [expr {0.5 * ($start + $stop)}]
-    set points [list [list $start [wave::at $times $values $start]]]
-    foreach time $times value $values {
-        if {$time > $start && $time < $stop} {
-            lappend points [list $time $value]
-        }
-    }
-    lappend points [list $stop [wave::at $times $values $stop]]
+    set points [wave::window_points $times $values $start $stop]
     set size 4
     set gram [lrepeat $size [lrepeat $size 0.0]]
     set right [lrepeat $size 0.0]
