@@ -4,7 +4,7 @@ CORNER ?= tt
 BENCH ?= whole
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all whole bench cosim test test-scripts test-rtl signoff clean
+.PHONY: all whole bench cosim test test-scripts test-rtl signoff cpu clean layout layout-extracted layout-png
 
 all: whole
 
@@ -12,12 +12,12 @@ cosim:
 	$(MAKE) -C tests/rtl cosim ROOT=$(CURDIR)
 
 # whole circuit at one corner; the script prints each decoded level
-whole: cosim
+whole: cosim layout-extracted
 	signoff sim signoff/jiaro.toml whole --corner $(CORNER) --out build/sim/whole-$(CORNER)
 	@grep -h "^level" build/sim/whole-$(CORNER)/spec/whole/$(CORNER)/post.log
 
 # any bench while designing, e.g. make bench BENCH=vco CORNER=fast
-bench: cosim
+bench: cosim layout-extracted
 	signoff sim signoff/jiaro.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
 
 test: test-scripts test-rtl signoff
@@ -28,8 +28,55 @@ test-scripts:
 test-rtl:
 	$(MAKE) -C tests/rtl test ROOT=$(CURDIR)
 
-signoff: cosim
+signoff: cosim layout-extracted
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# CPU time of every simulation of the last signoff runs, for the README
+cpu:
+	@for config in $(CONFIGS); do tclsh scripts/cpu_table.tcl build/signoff/$$(basename $$config .toml) || exit 1; done
+
+# drawn core: Magic writes build/layout/jiaro_core.gds, then EXTBlock goes on the rppd
+PYTHON_EXE ?= python3
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout:
+	rm -f build/layout/jiaro_core.gds
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/jiaro_core.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s build/layout/jiaro_core.gds || (grep -v '^$$' build/layout/magic.log | tail -20; exit 1)
+	$(PYTHON_EXE) layout/add_extblock.py build/layout/jiaro_core.gds
+
+# Magic's flat extraction with parallel fingers merged, which signoff simulates
+layout-extracted: layout
+	signoff extract signoff/jiaro_core.toml jiaro_core -D merged=
+	tclsh scripts/merge_fingers.tcl build/extracted/jiaro_core.spice build/layout/jiaro_core_merged.spice
+
+# datasheet picture, committed
+layout-png: layout
+	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/jiaro_core.gds -rd png=doc/jiaro_core_layout.png
 
 clean:
 	rm -rf build
+
+# Crossed corners, outside CI: each block's short benches at the supply, temperature and
+# passive crossings of signoff/crossed/crossed.toml, three simulations at once, then one table
+CROSSED_CORNERS := ss_cold_high ff_hot_low ss_hot_low ff_cold_high ss_cold_bcs ff_hot_wcs
+CROSSED_RUNS := $(foreach corner,$(CROSSED_CORNERS),vco-$(corner) startup-$(corner) \
+	loop-$(corner)-0.75 loop-$(corner)-0.95 psrr-$(corner)-0.75 psrr-$(corner)-0.95 latch-$(corner))
+
+.PHONY: crossed crossed-runs crossed-force
+
+crossed:
+	$(MAKE) -j3 crossed-runs
+	tclsh signoff/crossed/table.tcl build/crossed signoff/crossed/crossed.toml \
+		signoff/jiaro.limits.toml,signoff/jiaro.toml $(CROSSED_RUNS)
+
+crossed-runs: $(addprefix build/crossed/,$(addsuffix .out,$(CROSSED_RUNS)))
+
+# a failed run is written down and shown in the table, so the other runs still go ahead
+build/crossed/%.out: crossed-force
+	@mkdir -p build/crossed
+	@set -- $(subst -, ,$*); \
+	signoff sim signoff/crossed/crossed.toml $$1 --corner $$2 $${3:+--at vin=$$3} -j 1 \
+		--out build/crossed/$* >$@ 2>&1; echo "rc=$$?" >>$@; tail -n 3 $@
+
+crossed-force:

@@ -3,8 +3,12 @@
 .include ../circuits/jiaro_core.sp
 .include ../circuits/jiaro_latches.sp
 
-.param t_record=60n t_first=165n t_level=130n level1=0.78 level2=0.85 level3=0.92
-.csparam t_record={t_record} t_first={t_first} t_level={t_level}
+* Counts and ring edges are compared over the same decisions, so a level needs only 5 ns for its
+* step. Its 20 samples hold the count's quantization to 1/20 LSB, and a level's difference from
+* the first to 1/10 LSB at most. The first counts come 30 ns after reset, once the front end's
+* pipeline holds decisions made after it.
+.param t_record=50n t_settle=5n t_first=116n t_level=72n level1=0.78 level2=0.85 level3=0.92
+.csparam t_record={t_record} t_settle={t_settle} t_first={t_first} t_level={t_level}
 
 * supply, bias, inputs and clock, each through its source impedance
 vsupply vdd_drive 0 {vdd}
@@ -71,5 +75,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata whole.dat v(vin_drive) v(clk) ph_main ph_half v(count_main) v(count_half) v(supply_mw)
 echo "record_start $&t_record" > whole.events
+echo "settle $&t_settle" >> whole.events
+rusage time
 .endc
 .end

@@ -3,9 +3,9 @@
 .subckt jiaro_buffer vdd vss inp fb vreg nbias
 
 * cascode bias
-xmbias_sink vcasp nbias vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 5 uA
+xmbias_sink vcasp nbias vss vss sg13_lv_nmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 8 uA, sets the fold sinks
 xmbias_casp vcasp vcasp vdd vdd sg13_lv_pmos w=2.6u l=1u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u $ top devices 20 to 30 mV out of triode
-xmbias_copy vcasn vcasp vdd vdd sg13_lv_pmos w=2.6u l=1u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u $ 5 uA
+xmbias_copy vcasn vcasp vdd vdd sg13_lv_pmos w=2.6u l=1u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u $ 8 uA
 xmbias_casn vcasn vcasn nsink vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmbias_nsink nsink nsink vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ weak inversion, low sink vdsat
 
@@ -20,11 +20,12 @@ xmin_ref fold_ref inp tail vss sg13_lv_nmos w=56u l=1u ng=8 as=19.04p ad=19.04p 
 xmtop_fb fold_fb mirror vdd vdd sg13_lv_pmos w=200u l=1u ng=20 as=68p ad=68p ps=413.6u pd=413.6u $ weak inversion for swing at fast
 xmtop_ref fold_ref mirror vdd vdd sg13_lv_pmos w=200u l=1u ng=20 as=68p ad=68p ps=413.6u pd=413.6u $ area for flicker
 xmcasp_fb mirror vcasp fold_fb vdd sg13_lv_pmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=124.1u pd=124.1u
-xmcasp_ref gate vcasp fold_ref vdd sg13_lv_pmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=124.1u pd=124.1u $ low vdsat at 10 uA
-xmcasn_fb mirror vcasn sink_fb vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmcasn_ref gate vcasn sink_ref vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmsink_fb sink_fb nsink vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u $ 10 uA
-xmsink_ref sink_ref nsink vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
+xmcasp_ref gate vcasp fold_ref vdd sg13_lv_pmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=124.1u pd=124.1u $ low vdsat at 40 uA
+xmcasn_fb mirror vcasn sink_fb vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmcasn_ref gate vcasn sink_ref vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* The sink alone pulls the pass gate down, so it sets vreg's upward slew against the Miller cap.
+xmsink_fb sink_fb nsink vss vss sg13_lv_nmos w=25u l=1u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ 40 uA
+xmsink_ref sink_ref nsink vss vss sg13_lv_nmos w=25u l=1u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ gate slew against the Miller cap and the pass gate
 
 * pass device
 * The gate sits only 0.35 V below vdd at fast with vin 0.75 V. A wider pass device

@@ -10,7 +10,7 @@ xbias ibias ibias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u
 
 xdivider vin vcm vhalf vss jiaro_divider
 
-xcore vdd vss vin vhalf ibias vreg_main vreg_half
+xcore vdd vss vin vhalf vreg_main vreg_half ibias vreg_main vreg_half
 + ph_main0 ph_main1 ph_main2 ph_main3 ph_main4 ph_main5 ph_main6 ph_main7
 + ph_main8 ph_main9 ph_main10 ph_main11 ph_main12 ph_main13 ph_main14
 + ph_half0 ph_half1 ph_half2 ph_half3 ph_half4 ph_half5 ph_half6 ph_half7

@@ -47,9 +47,18 @@ Bias currents off by 30 %
    gave 30 % more current than the width ratios. Every mirror now uses equal finger widths.
 
 Slow upward slew
-   Only the 10 uA sink current pulls the pass gate down, which limits the upward slew of vreg to
-   about 3.8 V/us. A full-scale upward step takes about 70 ns, and start-up at slow takes 322 to
-   373 ns. This is open: doubling the sinks would cost about 20 uA and 1.5 dB of first-stage gain.
+   Only the fold sink pulls the pass gate down, and at 10 uA it limited the upward slew of vreg
+   to about 3.8 V/us, where a full-scale 2.5 MHz tone needs 1.6 V/us. The fold branch then swung
+   by 40 % of its current at the band edge, a distortion that the static calibration cannot
+   remove. Raising the sinks to 25 uA gave only 4.9 V/us at slow in the startup bench, against
+   the 9.6 V/us that 25 uA into the 2.6 pF Miller capacitor predicts: the gate also carries the
+   pass device's own gate capacitance, about 2 pF, and moves further as the ring current grows
+   with vreg. The sinks now run at 40 uA (the bias leg at 8 uA), which gives 7.7 V/us at slow
+   (startup bench, schematic). The more strongly biased PMOS cascodes also moved the fold nodes'
+   pole up, so the loop's unity gain rose from 38 to 45 MHz at slow with Vin = 0.75 V and its
+   phase margin from 69 to 76 degrees (loop bench). That is above the plan's 40 MHz, which was
+   set so that a full-scale step moves the count by fewer than 12 steps a sample. The slew limit
+   now spreads that step over about eight samples, so we kept the faster loop.
 
 Ring
 ----
@@ -66,6 +75,56 @@ Slow corner below the planned floor
    channel (0.15 um gives about 228 MHz) costs span at fast (1.65 instead of 1.71). We kept
    0.13 um. The floor is a budget, not a row, and the count tracker works at any rate, so the
    cost is fewer phase steps per sample at slow. This stays open for the next pass on the ring.
+
+Layout
+------
+
+Kit generators draw at the origin
+   The kit's MOS, MIM and rppd generators reset the box to the origin before they draw, so every
+   device of the first cut landed on the others at (0, 0). Each device size is now a cell of its
+   own, drawn once and placed by its centre.
+
+Cells left over from an earlier run
+   Magic loads a cell from a .mag file on disk before drawing a new one, so a second run added
+   its pins to the first run's top cell and LVS found every phase port labelled twice. The
+   script deletes build/layout/\*.mag first and writes only the GDS.
+
+Vias too small to cut
+   Where a 0.3 um spine crossed a 0.3 um track, the via box came out 0.1 um wide and wrote no
+   cut, so nbias and the other narrow spines were open from their tracks. Via boxes are now at
+   least 0.2 um.
+
+Implant rules at the gate ends
+   With only the bottom row of gate contacts, the generator put the guard ring close to the top
+   end of every gate, and the KLayout deck found 536 pSD.i and 230 pSD.j errors. Both contact
+   rows are drawn, and the gates are wired at the bottom row.
+
+Minimum metal area and wide metal5
+   Via stacks with 0.3 um pads failed the 0.144 um2 minimum area on metal2 to metal4, so pads
+   are 0.4 um. The metal5 bridge from the Miller cap's bottom plate to the vreg track was 43 um
+   wide, over the 30 um allowed without slits, and is now 24 um.
+
+Caps under the buffer
+   The first floorplan put the Miller and decoupling caps under the buffer rows and left half of
+   each channel empty (116,470 um2). The caps now sit beside the buffer rows, with the pass row's
+   vreg and gate tracks running over them (75,460 um2).
+
+Long phase wires
+   With one track level per phase, every phase was drawn 126 um long to match the longest. The
+   phases now share five levels, which cuts the drawn length to 77 um. The extraction still
+   gives 39 to 45 fF of wiring per phase against the 5 fF that the schematic estimated, and the
+   ring runs at 521 MHz at 0.85 V (tt, core alone, vin fixed) against 584 MHz from the
+   schematic. The node stays inside the plan's 120 to 180 fF, so the trim caps were kept. The
+   spread of 5.3 fF between phases comes from their different neighbours.
+
+Per-finger extraction runs slower
+   Magic extracts one transistor per finger (766 in all). Simulated that way the ring runs at
+   450 MHz, against 521 MHz for the same layout with its fingers merged: PSP gives eight
+   separate 3.5 um devices 14.1 fF of gate overlap capacitance at 0.85 V, against 9.2 fF for one
+   28 um device of eight fingers. We sign off on the merged netlist (scripts/merge_fingers.tcl),
+   which has the schematic's form, the form that the kit's models take for a fingered device,
+   and takes 27 s of CPU for 100 ns against 216 s. Which of the two the silicon follows is not
+   settled here.
 
 Latch
 -----
@@ -136,3 +195,72 @@ Whole-circuit run time
    from about 120 accepted time points and 4 Newton iterations per ns. The whole bench runs at
    reltol 1e-3, which halves that. It compares latch decisions and ring edges of one run, so the
    tolerance moves both alike.
+
+Start of the ring benches
+   The vco bench's first two levels sat 0.2 to 0.9 MHz off the curve of the others, because the
+   sweep began before vreg had settled from the rings' start. Each level also carried the
+   start of the next step, since the phase was interpolated across it. The sweep now starts
+   80 ns before its first level, 10 mV below it, so every level is entered by the same 10 mV
+   step. Each level is read over three clock periods that end one clock period before the next
+   step, from the phase advance of ph0 between interpolated edges. At tt the fifth-order misfit
+   fell from 0.1 to 0.2 % of span to 0.03 %.
+
+Noisy means of vreg
+   Means of vreg over single ring periods kept the clock's kickback, which beats with the ring,
+   and scattered by 0.15 mV. Fitted over the 170 ns that the psrr bench can afford, the 1 MHz
+   tone then came out 5 dB apart on two identical channels. vreg is now averaged over one clock
+   period and then over one ring period, which leaves about 3 uV of scatter, and the two
+   channels agree within 0.4 dB. Each window keeps 5 ns from a step or the record's end, where
+   this average reaches.
+
+Loop bench window
+   The loop bench's record was cut from 200 to 100 ns. A Hann window over 100 ns spreads each
+   tone over its neighbours 10 MHz away, so the tones are now read with a plain window, over
+   which each of them runs a whole number of cycles.
+
+Bench cost
+   A clean clone's CI took 404 CPU-minutes. The levers, each measured on the schematic:
+
+   - The latch input replicas share one clock inverter per array (77 devices against 135).
+   - psrr, loop and startup judge the buffer and the rings' start, and leave the replicas out.
+     At slow with Vin = 0.75 V the loop run fell from 238 to 26 s of CPU with the phase margin
+     0.1 degree apart. At tt with Vin = 0.95 V psrr fell to 236 s, with the rejection 0.9 dB
+     apart. At slow startup fell from 546 to 66 s, with the start-up time 1 ns and the slew
+     0.2 % apart. vco and the model bench, which judge the rings' frequency, keep them.
+   - vco runs 21 levels of 25 ns after an 80 ns start (608 ns against 940 ns).
+   - psrr reads the step and the tone from one 470 ns record (900 ns before). A 390 ns record,
+     with the step's level fitted beside the tone, saved another 13 % but read two equal
+     channels' DC rejection 4 dB apart, so we kept the separate windows.
+   - loop reads 100 ns after a 60 ns start (350 ns before).
+   - startup stops at 460 ns including the slew steps (600 ns before).
+   - whole holds 20 samples a level (260 ns against 425 ns), since the counts and the ring
+     edges are compared over the same decisions.
+
+Whole-circuit counts read during reset
+   With the first level read from 40 ns, 20 ns after reset, the first counts of each channel
+   were still the front end's reset values, and the whole bench gave 0.91 LSB at tt where the
+   levels agreed within 0.06 LSB once those counts were left out. The record starts at 50 ns.
+
+Model bench offset from an up-and-down ramp
+   A first model bench swept the input up and down at 2.4 mV/ns and took the buffer offset as
+   the mean of vreg - vin in both directions near vcm. At tt it read +0.5 mV where settled
+   levels gave -0.04 mV, and the curve moved by up to 0.4 % of span, because the ramp error is
+   not the same in the two directions (-12.9 mV going up, +13.9 mV going down) and part of it
+   settles slowly. The bench now takes each ring period's frequency against that period's mean
+   vreg, which the ring follows within a period, and reads the offset at vcm after a 40 ns rest
+   at the end of the sweep. Against a settled 21-level run at tt the curve differs by at most
+   0.06 % of span and the offset by 0.01 mV (schematic).
+
+Clock beat in the model bench's ring frequency
+   Frequencies taken over single ring periods scatter by 0.35 MHz rms at tt. About half follows
+   the share of the period that the clock spends high, because the latch replicas load the ring
+   differently in the two clock phases, and the rest is a slower beat between ring and clock.
+   Each of the 21 points is a local quadratic over 15 mV of vreg on either side, which brings the
+   scatter to about 0.03 % of span. The same core swept 1.3 ns later gives curves whose shapes
+   differ by 0.011 % of span, the floor of the shape figure.
+
+Ring start in the model bench
+   With the ring nodes held at 0.7 V while the input sat at 0.74 V, vreg overshot by 126 mV when
+   the transient released the nodes and took about 15 ns to return. The held level is now the
+   first input level, which leaves 44 mV of overshoot, and the first 10 ns are not used.
+

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and got only the
 requirements and the plan. They worked concrete cases through it by reading and arithmetic and
 reported only faults that they could show. A second reading of the plan added three cases
-(rows 13 to 15). Each row names the run or test that covers it now, or says that its part is
-not built yet and stands in ``signoff/pending``.
+(rows 13 to 15), and a review of the first landing, which read the netlists, benches, scripts
+and logs and ran a clean clone's CI, added rows 16 to 23. Each row names the run or test that
+covers it now, or says that its part is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -126,3 +127,57 @@ not built yet and stands in ``signoff/pending``.
        corner. The pass device's gm/gds is not counted.
      - psrr bench at every corner, Vin 0.75 and 0.95 V (the row psrr_dc), which also prints the
        pass gate's share of the rail step (gate_ratio).
+   * - 16
+     - A clean clone's CI took 89 minutes on 8 cores (404 CPU-minutes, the whole bench alone 138)
+       before the drawn core, mismatch and faults add runs. Magic extracts every finger as a
+       transistor, which would take the core from 94 to about 670 devices.
+     - high
+     - At most 150 CPU-minutes and 30 minutes of wall time on 8 cores. Shorter benches (see the
+       design notes under Bench cost) and an extraction with parallel fingers merged.
+     - The README's table of CPU time per run, from the final clean-clone CI run.
+   * - 17
+     - psrr and loop built one channel from jiaro_buffer and jiaro_ring, so once the core is drawn
+       they would still judge the schematic.
+     - high
+     - Both benches instantiate jiaro_core and judge both channels. fb_main and fb_half are core
+       ports, tied to their vreg in jiaro_pair, so the loop bench opens them on the extraction.
+     - psrr and loop at every corner.
+   * - 18
+     - vreg slewed upward at 3.8 V/us, set by the 10 uA fold sink, where a full-scale 2.5 MHz tone
+       needs 1.6 V/us, so the fold branch swung by 40 % of its current at the band edge.
+     - medium
+     - Fold sinks at 40 uA. The startup bench steps the input over the whole range and prints
+       the slew, held by the project's row slew (at least 6.3 V/us).
+     - startup at every corner.
+   * - 19
+     - startup showed vreg settling and the rings running, but not which mode a ring starts in.
+     - medium
+     - startup counts the edges travelling round each ring from the delay between phases two
+       stages apart and the period, held by the project's row ring_mode (exactly one).
+     - startup at every corner.
+   * - 20
+     - The model bench's transistor part runs at every corner and with five mismatch samples
+       each, so at the landed cost a 21-level sweep would take about 270 CPU-minutes.
+     - high
+     - About 2 CPU-minutes per run for the transistor part.
+     - model bench; the README's CPU table.
+   * - 21
+     - vco recorded only ph_main0, so the half ring was never judged.
+     - medium
+     - vco drives vin and vhalf directly and judges both rings.
+     - vco at every corner.
+   * - 22
+     - vco's first two levels sat 0.2 to 0.9 MHz off the curve that the others follow, because the
+       start had not settled, which puts 0.1 to 0.2 % of span of misfit into a fifth-order fit.
+     - medium
+     - The sweep starts settled and enters every level by the same 10 mV step, frequency comes
+       from the phase advance over whole clock periods, and the bench prints the fifth-order
+       misfit (misfit_pct).
+     - vco at every corner.
+   * - 23
+     - A 50 mV rail step with a 1 ns edge puts a 30 mV spike on vreg that recovers in about
+       20 ns. Above the loop's bandwidth the rail reaches the ring almost undivided, and a SoC
+       rail's noise near the clock and its harmonics folds into the band.
+     - low
+     - The datasheet will show rejection against frequency up to 320 MHz from the same bench.
+     - Not built yet (datasheet); it stands in ``signoff/pending``.

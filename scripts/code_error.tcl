@@ -89,11 +89,13 @@ proc codeerror::jumps {counts} {
 
 # Reads the bench's waveforms and returns a dict of figures.
 # The staircase is found from the input source, the samples from the clock's rising edges, and the
-# counts are read half a period after each edge. settle seconds are skipped at the start of a level,
-# and every edge before the events file's record_start (the decoder's reset and first samples).
-proc codeerror::measure {dataPath eventsPath {settle 25e-9}} {
+# counts are read half a period after each edge. The events file's settle seconds are skipped at
+# the start of a level, and every edge before its record_start (the decoder's reset and first samples).
+proc codeerror::measure {dataPath eventsPath} {
     variable latency
-    set recordStart [dict get [wave::events $eventsPath record_start] record_start]
+    set events [wave::events $eventsPath {record_start settle}]
+    set recordStart [dict get $events record_start]
+    set settle [dict get $events settle]
     set names {time vin_drive clk ph_main ph_half count_main count_half supply_mw}
     set data [wave::read $dataPath $names]
     set time [dict get $data time]

@@ -5,11 +5,16 @@ source [file join [file dirname [info script]] wave.tcl]
 namespace eval loopgain {}
 
 # Loop gain at each tone, T = -X/Y, with x on the driven side of the injection and y on the amplifier's input.
+# Every tone runs a whole number of cycles in the window, so a plain window keeps them apart.
 proc loopgain::gains {times x y start stop tones} {
     set result {}
     foreach frequency $tones {
-        lassign [wave::hann_tone $times $x $start $stop $frequency] xr xi
-        lassign [wave::hann_tone $times $y $start $stop $frequency] yr yi
+        set cycles [expr {$frequency * ($stop - $start)}]
+        if {abs($cycles - round($cycles)) > 1e-6 * $cycles} {
+            error "the tone at $frequency Hz runs [format %.3f $cycles] cycles in the window, not a whole number"
+        }
+        lassign [wave::tone $times $x $start $stop $frequency] xr xi
+        lassign [wave::tone $times $y $start $stop $frequency] yr yi
         set denominator [expr {$yr * $yr + $yi * $yi}]
         if {$denominator == 0} {
             error "no injected tone at $frequency Hz"
@@ -71,22 +76,36 @@ proc loopgain::measure {dataPath eventsPath} {
         error "$eventsPath lists [llength $tones] tones"
     }
     set tones [lsort -real $tones]
-    set data [wave::read $dataPath {time loop_x loop_y}]
-    set gains [loopgain::gains [dict get $data time] [dict get $data loop_x] [dict get $data loop_y] \
-                   [dict get $events window_start] [dict get $events window_stop] $tones]
-    return [list $gains [loopgain::margin $gains]]
+    set data [wave::read $dataPath {time}]
+    set result {}
+    foreach channel {main half} {
+        if {![dict exists $data x_$channel] || ![dict exists $data y_$channel]} {
+            continue
+        }
+        set gains [loopgain::gains [dict get $data time] [dict get $data x_$channel] [dict get $data y_$channel] \
+                       [dict get $events window_start] [dict get $events window_stop] $tones]
+        dict set result $channel [list $gains [loopgain::margin $gains]]
+    }
+    if {![dict size $result]} {
+        error "$dataPath holds no opened loop (x and y of main or half)"
+    }
+    return $result
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
-        lassign [loopgain::measure [file join $env(SIGNOFF_DIR) loop.dat] [file join $env(SIGNOFF_DIR) loop.events]] gains margin
-        foreach gain $gains {
-            lassign $gain frequency re im
-            puts [format "%6.1f MHz  |T| %7.3f  phase %7.1f deg" [expr {$frequency / 1e6}] [expr {hypot($re, $im)}] \
-                      [expr {atan2($im, $re) * 180 / acos(-1)}]]
+        set result [loopgain::measure [file join $env(SIGNOFF_DIR) loop.dat] [file join $env(SIGNOFF_DIR) loop.events]]
+        dict for {channel measured} $result {
+            lassign $measured gains margin
+            puts "$channel buffer:"
+            foreach gain $gains {
+                lassign $gain frequency re im
+                puts [format "%6.1f MHz  |T| %7.3f  phase %7.1f deg" [expr {$frequency / 1e6}] [expr {hypot($re, $im)}] \
+                          [expr {atan2($im, $re) * 180 / acos(-1)}]]
+            }
+            wave::figure ugf_mhz [expr {[lindex $margin 0] / 1e6}]
+            wave::figure pm_deg [lindex $margin 1]
         }
-        wave::figure ugf_mhz [expr {[lindex $margin 0] / 1e6}]
-        wave::figure pm_deg [lindex $margin 1]
     } message]} {
         puts stderr "loop_gain: $message"
         exit 1

@@ -1,22 +1,51 @@
-# Ring frequency against input level, vco bench
+# Ring frequency against input level for both rings, vco bench
 package require Tcl 8.6
 source [file join [file dirname [info script]] wave.tcl]
 
 namespace eval vcospan {}
 
-# Mean frequency from the rising crossings inside [start, stop].
-proc vcospan::frequency {crossings start stop} {
-    set inside [wave::inside $crossings $start $stop]
-    if {[llength $inside] < 5} {
-        error "[llength $inside] ring periods between $start and $stop, too few for a frequency"
+# Ring phase in cycles at time t, interpolated between the rising crossings around it.
+proc vcospan::phase_at {crossings t} {
+    if {[llength $crossings] < 2 || $t < [lindex $crossings 0] || $t >= [lindex $crossings end]} {
+        error "no ring crossing on both sides of [format %.4g $t] s"
     }
-    return [expr {([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0])}]
+    set low [wave::index $crossings $t]
+    set t0 [lindex $crossings $low]
+    set t1 [lindex $crossings $low+1]
+    return [expr {$low + ($t - $t0) / ($t1 - $t0)}]
+}
+
+# Mean frequency over [start, stop] from the phase advance. The window spans whole clock
+# periods, so the latches' kickback at each clock edge averages out.
+proc vcospan::frequency {crossings start stop} {
+    if {$stop <= $start} {
+        error "empty window $start to $stop"
+    }
+    set advance [expr {[vcospan::phase_at $crossings $stop] - [vcospan::phase_at $crossings $start]}]
+    return [expr {$advance / ($stop - $start)}]
+}
+
+# Fifth-order fit about vcm on alternate levels, checked on all of them: the worst misfit in % of span.
+proc vcospan::misfit {curve vcm} {
+    set span [expr {[lindex $curve end 1] - [lindex $curve 0 1]}]
+    set scaled [lmap point $curve {list [expr {([lindex $point 0] - $vcm) / 0.1}] [lindex $point 1]}]
+    set alternate {}
+    foreach {even odd} $scaled {
+        lappend alternate $even
+    }
+    set coefficients [wave::polyfit $alternate 5]
+    set worst 0.0
+    foreach point $scaled {
+        lassign $point x hertz
+        set worst [expr {max($worst, abs($hertz - [wave::polyval $coefficients $x]))}]
+    }
+    return [expr {100.0 * $worst / abs($span)}]
 }
 
 # Figures from a list of {volts hertz} pairs in rising input order.
-proc vcospan::figures {curve} {
-    if {[llength $curve] < 3} {
-        error "the sweep holds [llength $curve] levels"
+proc vcospan::figures {curve vcm} {
+    if {[llength $curve] < 11} {
+        error "the sweep holds [llength $curve] levels, too few for a fifth-order check"
     }
     set falling 0
     set previous ""
@@ -28,34 +57,48 @@ proc vcospan::figures {curve} {
         set previous $hertz
     }
     set span [expr {[lindex $curve end 1] / [lindex $curve 0 1]}]
-    return [dict create span_ratio $span falling_steps $falling]
+    return [dict create span_ratio $span falling_steps $falling misfit_pct [vcospan::misfit $curve $vcm]]
 }
 
-# The staircase comes from the input source; settle seconds are skipped at each level's start.
-proc vcospan::measure {dataPath {settle 10e-9} {threshold 0.3}} {
-    set data [wave::read $dataPath {time vin_drive ph_main}]
+# Each level ends at start + (k + 1) * level and is read over window seconds that end guard
+# seconds before it.
+proc vcospan::measure {dataPath eventsPath {threshold 0.3}} {
+    set events [wave::events $eventsPath {start level count window guard vcm}]
+    dict with events {}
+    set data [wave::read $dataPath {time vin_drive ph_main ph_half}]
     set time [dict get $data time]
-    set levels [wave::levels $time [dict get $data vin_drive] 1e-6 [expr {2 * $settle}]]
-    set crossings [wave::crossings $time [dict get $data ph_main] $threshold rise]
-    set curve {}
-    foreach level $levels {
-        lassign $level start stop volts
-        lappend curve [list $volts [vcospan::frequency $crossings [expr {$start + $settle}] $stop]]
+    set result {}
+    foreach ring {main half} {
+        set crossings [wave::crossings $time [dict get $data ph_$ring] $threshold rise]
+        set curve {}
+        for {set k 0} {$k < int($count)} {incr k} {
+            set stop [expr {$start + ($k + 1) * $level - $guard}]
+            set begin [expr {$stop - $window}]
+            set volts [wave::at $time [dict get $data vin_drive] [expr {0.5 * ($begin + $stop)}]]
+            lappend curve [list $volts [vcospan::frequency $crossings $begin $stop]]
+        }
+        set curve [lsort -real -index 0 $curve]
+        dict set result $ring [list $curve [vcospan::figures $curve $vcm]]
     }
-    set curve [lsort -real -index 0 $curve]
-    return [list $curve [vcospan::figures $curve]]
+    return $result
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
-        lassign [vcospan::measure [file join $env(SIGNOFF_DIR) vco.dat]] curve figures
-        foreach point $curve {
-            lassign $point volts hertz
-            puts [format "vin %.3f V  ring %.2f MHz" $volts [expr {$hertz / 1e6}]]
-            wave::figure [format "f%03d_mhz" [expr {round($volts * 1000)}]] [expr {$hertz / 1e6}]
+        set result [vcospan::measure [file join $env(SIGNOFF_DIR) vco.dat] [file join $env(SIGNOFF_DIR) vco.events]]
+        lassign [dict get $result main] mainCurve
+        lassign [dict get $result half] halfCurve
+        foreach main $mainCurve half $halfCurve {
+            puts [format "vin %.3f V  main %.2f MHz  half %.2f MHz" [lindex $main 0] \
+                      [expr {[lindex $main 1] / 1e6}] [expr {[lindex $half 1] / 1e6}]]
         }
-        wave::figure span_ratio [dict get $figures span_ratio]
-        wave::figure falling_steps [dict get $figures falling_steps]
+        foreach ring {main half} {
+            set figures [lindex [dict get $result $ring] 1]
+            puts "$ring ring:"
+            wave::figure span_ratio [dict get $figures span_ratio]
+            wave::figure falling_steps [dict get $figures falling_steps]
+            wave::figure misfit_pct [dict get $figures misfit_pct]
+        }
     } message]} {
         puts stderr "vco_span: $message"
         exit 1

@@ -166,35 +166,89 @@ proc wave::tone {times values start stop frequency} {
     return [list [expr {2.0 * $cosine / $length}] [expr {-2.0 * $sine / $length}]]
 }
 
-# As wave::tone, but by least squares over a window of any length: v(t) is fitted with a constant,
-# a straight line and the tone, so a window shorter than one period still gives the tone's amplitude.
-proc wave::fit_tone {times values start stop frequency} {
-    set omega [expr {2.0 * acos(-1) * $frequency}]
-    set middle [expr {0.5 * ($start + $stop)}]
-    set points [wave::window_points $times $values $start $stop]
-    set size 4
+# Least-squares polynomial of the given order through {x y} points: coefficients from x^0 up.
+proc wave::polyfit {points order} {
+    set size [expr {$order + 1}]
+    if {[llength $points] < $size} {
+        error "[llength $points] points cannot fix a polynomial of order $order"
+    }
     set gram [lrepeat $size [lrepeat $size 0.0]]
     set right [lrepeat $size 0.0]
-    set previous ""
     foreach point $points {
-        lassign $point time value
-        set basis [list 1.0 [expr {($time - $middle) / ($stop - $start)}] [expr {cos($omega * $time)}] [expr {sin($omega * $time)}]]
-        if {$previous ne ""} {
-            lassign $previous lastTime lastValue lastBasis
-            set weight [expr {0.5 * ($time - $lastTime)}]
-            for {set i 0} {$i < $size} {incr i} {
-                set term [expr {$weight * ($value * [lindex $basis $i] + $lastValue * [lindex $lastBasis $i])}]
-                lset right $i [expr {[lindex $right $i] + $term}]
-                for {set j 0} {$j < $size} {incr j} {
-                    set term [expr {$weight * ([lindex $basis $i] * [lindex $basis $j] + [lindex $lastBasis $i] * [lindex $lastBasis $j])}]
-                    lset gram $i $j [expr {[lindex $gram $i $j] + $term}]
-                }
+        lassign $point x y
+        set powers {}
+        set power 1.0
+        for {set i 0} {$i < $size} {incr i} {
+            lappend powers $power
+            set power [expr {$power * $x}]
+        }
+        for {set i 0} {$i < $size} {incr i} {
+            lset right $i [expr {[lindex $right $i] + $y * [lindex $powers $i]}]
+            for {set j 0} {$j < $size} {incr j} {
+                lset gram $i $j [expr {[lindex $gram $i $j] + [lindex $powers $i] * [lindex $powers $j]}]
             }
         }
-        set previous [list $time $value $basis]
+    }
+    return [wave::solve $gram $right]
+}
+
+proc wave::polyval {coefficients x} {
+    set sum 0.0
+    foreach coefficient [lreverse $coefficients] {
+        set sum [expr {$sum * $x + $coefficient}]
+    }
+    return $sum
+}
+
+# Least-squares tone at frequency f on evenly weighted samples, with a constant beside it:
+# {re im constant}, the tone as wave::tone gives it. A window shorter than a period serves while v
+# carries no drift.
+proc wave::fit_tone {times values frequency} {
+    set omega [expr {2.0 * acos(-1) * $frequency}]
+    set gram [lrepeat 3 [lrepeat 3 0.0]]
+    set right [lrepeat 3 0.0]
+    foreach time $times value $values {
+        set basis [list 1.0 [expr {cos($omega * $time)}] [expr {sin($omega * $time)}]]
+        for {set i 0} {$i < 3} {incr i} {
+            lset right $i [expr {[lindex $right $i] + $value * [lindex $basis $i]}]
+            for {set j 0} {$j < 3} {incr j} {
+                lset gram $i $j [expr {[lindex $gram $i $j] + [lindex $basis $i] * [lindex $basis $j]}]
+            }
+        }
     }
     set solution [wave::solve $gram $right]
-    return [list [lindex $solution 2] [expr {-[lindex $solution 3]}]]
+    return [list [lindex $solution 1] [expr {-[lindex $solution 2]}] [lindex $solution 0]]
+}
+
+# v(t) averaged over first seconds and that average over second seconds, at each time of grid.
+# Two boxcars, one a clock period and one a ring period long, take out the ripple of both.
+proc wave::double_average {times values first second grid} {
+    set once [wave::cumulative $times $values]
+    set twice [wave::cumulative $times $once]
+    set result {}
+    foreach t $grid {
+        set sum 0.0
+        foreach {offset sign} [list [expr {($first + $second) / 2}] 1 [expr {($second - $first) / 2}] -1 \
+                                   [expr {($first - $second) / 2}] -1 [expr {-($first + $second) / 2}] 1] {
+            set at [expr {$t + $offset}]
+            if {$at < [lindex $times 0] || $at > [lindex $times end]} {
+                error "the average at $t s reaches outside the waveform"
+            }
+            set sum [expr {$sum + $sign * [wave::cumulative_at $times $once $twice $at]}]
+        }
+        lappend result [expr {$sum / ($first * $second)}]
+    }
+    return $result
+}
+
+# Evenly spaced times from start to stop, both included.
+proc wave::grid {start stop step} {
+    set count [expr {int(round(($stop - $start) / $step))}]
+    set result {}
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend result [expr {$start + $k * ($stop - $start) / $count}]
+    }
+    return $result
 }
 
 # Solves the linear system a x = b by Gaussian elimination with partial pivoting.
@@ -235,19 +289,6 @@ proc wave::solve {a b} {
         lset x $row [expr {$sum / [lindex $a $row $row]}]
     }
     return $x
-}
-
-# As wave::tone, with a Hann window over [start, stop]; a tone on a bin keeps its amplitude,
-# and leakage from tones off the bin grid (ring ripple) falls off fast.
-proc wave::hann_tone {times values start stop frequency} {
-    set omega [expr {2.0 * acos(-1) * $frequency}]
-    set window [expr {2.0 * acos(-1) / ($stop - $start)}]
-    set length [expr {$stop - $start}]
-    set cosine [wave::integral $times $values $start $stop \
-                    [list t "expr {(1 - cos($window * (\$t - $start))) * cos($omega * \$t)}"]]
-    set sine [wave::integral $times $values $start $stop \
-                  [list t "expr {(1 - cos($window * (\$t - $start))) * sin($omega * \$t)}"]]
-    return [list [expr {2.0 * $cosine / $length}] [expr {-2.0 * $sine / $length}]]
 }
 
 # The crossings that fall inside [start, stop].
@@ -300,23 +341,9 @@ proc wave::period_means {times values crossings} {
     return [list $middles $means]
 }
 
-# Mean over the whole ring periods inside [start, stop], from the ring's rising crossings.
-proc wave::period_mean {times values crossings start stop} {
-    set inside [wave::inside $crossings $start $stop]
-    if {[llength $inside] < 2} {
-        error "no whole ring period between $start and $stop"
-    }
-    return [wave::mean $times $values [lindex $inside 0] [lindex $inside end]]
-}
-
 proc wave::magnitude {complex} {
     lassign $complex re im
     return [expr {hypot($re, $im)}]
-}
-
-proc wave::phase {complex} {
-    lassign $complex re im
-    return [expr {atan2($im, $re)}]
 }
 
 # Flat stretches of a staircase: {start stop level} for each run of samples within tolerance

@@ -166,6 +166,7 @@ test measure-column {a waveform file without the counts fails} -setup {
     close $channel
     set channel [open [file join $folder whole.events] w]
     puts $channel "record_start 0"
+    puts $channel "settle 25e-9"
     close $channel
 } -body {
     codeerror::measure [file join $folder whole.dat] [file join $folder whole.events]

@@ -30,16 +30,29 @@ proc exact {t0 p1 p2} {
     return [list $low [expr {180 + atan2($im, $re) * 180 / acos(-1)}]]
 }
 
-# Injection of tones into a loop with gain T: y = v / (1 + T), x = -T v / (1 + T), plus ripple on x.
-proc inject {folder t0 p1 p2 tones} {
+# Tones injected into two loops, main with gain t0 p1 p2 and half with its own:
+# y = v / (1 + T), x = -T v / (1 + T), plus ring ripple on x.
+proc inject {folder main half tones {windowStop 200e-9}} {
     set events [open [file join $folder loop.events] w]
     puts $events "window_start 100e-9"
-    puts $events "window_stop 300e-9"
+    puts $events "window_stop $windowStop"
     set index 0
     foreach tone $tones {
         puts $events "tone[incr index] $tone"
     }
     close $events
+    set channel [open [file join $folder loop.dat] w]
+    puts $channel "time v(x_main) v(y_main) v(x_half) v(y_half)"
+    set main [parts {*}$main $tones]
+    set half [parts {*}$half $tones]
+    for {set k 0} {$k <= 21000} {incr k} {
+        set t [expr {$k * 10e-12}]
+        puts $channel [format "%.5e %s %s" $t [sample $main $t] [sample $half $t]]
+    }
+    close $channel
+}
+
+proc parts {t0 p1 p2 tones} {
     set parts {}
     foreach tone $tones {
         lassign [model $t0 $p1 $p2 $tone] tr ti
@@ -52,35 +65,64 @@ proc inject {folder t0 p1 p2 tones} {
         set xi [expr {-($tr * $yi + $ti * $yr)}]
         lappend parts [list $tone $xr $xi $yr $yi]
     }
-    set channel [open [file join $folder loop.dat] w]
-    puts $channel "time v(loop_x) v(loop_y)"
-    set pi2 [expr {2 * acos(-1)}]
-    for {set k 0} {$k <= 31000} {incr k} {
-        set t [expr {$k * 10e-12}]
-        set x [expr {0.85 + 3e-3 * sin($pi2 * 563e6 * $t)}]
-        set y 0.85
-        foreach part $parts {
-            lassign $part f xr xi yr yi
-            set c [expr {cos($pi2 * $f * $t)}]
-            set s [expr {sin($pi2 * $f * $t)}]
-            set x [expr {$x + 2e-3 * ($xr * $c - $xi * $s)}]
-            set y [expr {$y + 2e-3 * ($yr * $c - $yi * $s)}]
-        }
-        puts $channel [format "%.5e %.9f %.9f" $t $x $y]
-    }
-    close $channel
+    return $parts
 }
 
-test margin-two-pole {crossover and margin of a two-pole loop} -setup {
+proc sample {parts t} {
+    set pi2 [expr {2 * acos(-1)}]
+    set x [expr {0.85 + 3e-3 * sin($pi2 * 563e6 * $t)}]
+    set y 0.85
+    foreach part $parts {
+        lassign $part f xr xi yr yi
+        set c [expr {cos($pi2 * $f * $t)}]
+        set s [expr {sin($pi2 * $f * $t)}]
+        set x [expr {$x + 2e-3 * ($xr * $c - $xi * $s)}]
+        set y [expr {$y + 2e-3 * ($yr * $c - $yi * $s)}]
+    }
+    return [format "%.9f %.9f" $x $y]
+}
+
+set tones {10e6 20e6 30e6 40e6 50e6 60e6 70e6 80e6}
+set pole [expr {2 * acos(-1) * 1e5}]
+
+test margin-two-pole {crossover and margin of two two-pole loops, each channel its own} -setup {
     set folder [makeDirectory loop-two-pole]
-    inject $folder 300 [expr {2 * acos(-1) * 1e5}] [expr {2 * acos(-1) * 40e6}] {10e6 20e6 30e6 40e6 50e6 60e6 80e6}
+    inject $folder [list 300 $pole [expr {2 * acos(-1) * 40e6}]] [list 300 $pole [expr {2 * acos(-1) * 80e6}]] $tones
 } -body {
-    lassign [loopgain::measure [file join $folder loop.dat] [file join $folder loop.events]] gains margin
-    lassign [exact 300 [expr {2 * acos(-1) * 1e5}] [expr {2 * acos(-1) * 40e6}]] crossover phase
-    list [expr {abs([lindex $margin 0] / $crossover - 1) < 0.05}] [expr {abs([lindex $margin 1] - $phase) < 2}] [format %.0f $phase]
+    set result [loopgain::measure [file join $folder loop.dat] [file join $folder loop.events]]
+    set found {}
+    foreach channel {main half} second {40e6 80e6} {
+        set margin [lindex [dict get $result $channel] 1]
+        lassign [exact 300 $pole [expr {2 * acos(-1) * $second}]] crossover phase
+        lappend found [expr {abs([lindex $margin 0] / $crossover - 1) < 0.05}] \
+            [expr {abs([lindex $margin 1] - $phase) < 2}] [format %.0f $phase]
+    }
+    set found
 } -cleanup {
     removeDirectory loop-two-pole
-} -result {1 1 58}
+} -result {1 1 58 1 1 71}
+
+test margin-swapped {the channels keep their own margins when the better loop is main} -setup {
+    set folder [makeDirectory loop-swapped]
+    inject $folder [list 300 $pole [expr {2 * acos(-1) * 80e6}]] [list 300 $pole [expr {2 * acos(-1) * 40e6}]] $tones
+} -body {
+    set result [loopgain::measure [file join $folder loop.dat] [file join $folder loop.events]]
+    set main [lindex [dict get $result main] 1 1]
+    set half [lindex [dict get $result half] 1 1]
+    list [expr {abs($main - [lindex [exact 300 $pole [expr {2 * acos(-1) * 80e6}]] 1]) < 2}] \
+        [expr {abs($half - [lindex [exact 300 $pole [expr {2 * acos(-1) * 40e6}]] 1]) < 2}]
+} -cleanup {
+    removeDirectory loop-swapped
+} -result {1 1}
+
+test measure-broken-window {a window that cuts a tone short fails} -setup {
+    set folder [makeDirectory loop-cut]
+    inject $folder [list 300 $pole [expr {2 * acos(-1) * 40e6}]] [list 300 $pole [expr {2 * acos(-1) * 40e6}]] $tones 195e-9
+} -body {
+    loopgain::measure [file join $folder loop.dat] [file join $folder loop.events]
+} -cleanup {
+    removeDirectory loop-cut
+} -returnCodes error -match glob -result {*not a whole number}
 
 test margin-sign {a loop of the wrong sign fails} -body {
     loopgain::margin {{1e7 -1 5} {2e7 -2 -0.5} {3e7 -0.5 -0.5}}

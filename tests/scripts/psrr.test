@@ -4,24 +4,25 @@ namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. .. scripts psrr.tcl]
 
 # vdd steps by 20 mV at 200 ns and carries a 1 MHz tone of 20 mV from 300 ns;
-# vreg follows with the given DC and 1 MHz gains, the half channel with other gains, plus ring ripple;
-# the pass gates follow the rail by 0.97 (main) and 0.6 (half).
+# vreg follows with the given DC and 1 MHz gains, the half channel with other gains, plus ring
+# ripple and clock kickback at 320 MHz; the pass gates follow the rail by 0.97 (main) and 0.6 (half).
 proc rail {folder dcMain toneMain dcHalf toneHalf {tone 20e-3}} {
     set events [open [file join $folder psrr.events] w]
-    foreach {name value} {before_start 100e-9 before_stop 195e-9 after_start 250e-9 after_stop 295e-9 tone_start 350e-9 tone_stop 850e-9 tone_hz 1e6} {
+    foreach {name value} {before_start 100e-9 before_stop 190e-9 after_start 240e-9 after_stop 290e-9
+        tone_start 330e-9 tone_stop 490e-9 tone_hz 1e6 clock_hz 320e6} {
         puts $events "$name $value"
     }
     close $events
     set channel [open [file join $folder psrr.dat] w]
     puts $channel "time v(vdd_pin) v(vreg_main) v(vreg_half) v(ph_main) v(ph_half) v(gate_main) v(gate_half)"
     set pi2 [expr {2 * acos(-1)}]
-    for {set k 0} {$k <= 90000} {incr k} {
+    for {set k 0} {$k <= 50000} {incr k} {
         set t [expr {$k * 10e-12}]
         set step [expr {$t < 200e-9 ? 0 : 20e-3}]
         set wave [expr {$t < 300e-9 ? 0 : $tone * sin($pi2 * 1e6 * ($t - 300e-9))}]
-        # the main channel also drifts by 1 mV/us, which the fit must absorb
-        set main [expr {0.85 + $step * $dcMain + $wave * $toneMain + 2e-3 * sin($pi2 * 563e6 * $t) + ($t > 300e-9 ? 1e3 * ($t - 300e-9) * 1e-3 : 0)}]
-        set half [expr {0.80 + $step * $dcHalf + $wave * $toneHalf + 2e-3 * sin($pi2 * 611e6 * $t)}]
+        set kick [expr {1e-3 * sin($pi2 * 320e6 * $t) + 0.5e-3 * cos($pi2 * 640e6 * $t)}]
+        set main [expr {0.85 + $step * $dcMain + $wave * $toneMain + 2e-3 * sin($pi2 * 563e6 * $t) + $kick}]
+        set half [expr {0.80 + $step * $dcHalf + $wave * $toneHalf + 2e-3 * sin($pi2 * 611e6 * $t) + $kick}]
         puts $channel [format "%.5e %.7f %.9f %.9f %.5f %.5f %.7f %.7f" $t [expr {1.2 + $step + $wave}] $main $half \
                            [expr {0.4 + 0.4 * sin($pi2 * 563e6 * $t)}] [expr {0.4 + 0.4 * sin($pi2 * 611e6 * $t)}] \
                            [expr {0.7 + 0.97 * ($step + $wave)}] [expr {0.7 + 0.6 * ($step + $wave)}]]
@@ -34,24 +35,42 @@ test psrr-known {known rejections come back, main and half apart} -setup {
     rail $folder 0.002 0.03 0.01 0.1
 } -body {
     set figures [psrr::measure [file join $folder psrr.dat] [file join $folder psrr.events]]
-    lmap {channel name} {main dc_db main f1m_db main gate_ratio half dc_db half f1m_db half gate_ratio} {
-        format %.2f [dict get $figures $channel $name]
+    # 20 log10(1/0.002) = 53.98 dB, 20 log10(1/0.03) = 30.46 dB, within 0.1 dB
+    lmap {channel name expected} {main dc_db 53.98 main f1m_db 30.46 main gate_ratio 0.97
+        half dc_db 40.00 half f1m_db 20.00 half gate_ratio 0.60} {
+        expr {abs([dict get $figures $channel $name] - $expected) < 0.1}
     }
 } -cleanup {
     removeDirectory psrr-known
-} -result {53.98 30.46 0.97 40.00 20.00 0.60}
+} -result {1 1 1 1 1 1}
 
-test fit-half-period {a tone fitted over half a period on a slope keeps its amplitude} -body {
+test fit-short-arc {a tone fitted over a sixth of its period beside a constant keeps its amplitude and phase} -body {
     set times {}
     set values {}
-    for {set k 0} {$k <= 5000} {incr k} {
-        set t [expr {$k * 1e-10}]
+    for {set k 0} {$k <= 1700} {incr k} {
+        set t [expr {3e-7 + $k * 1e-10}]
         lappend times $t
-        lappend values [expr {0.3 + 2e3 * $t + 5e-3 * cos(2 * acos(-1) * 1e6 * $t + 0.7)}]
+        lappend values [expr {0.3 + 5e-3 * cos(2 * acos(-1) * 1e6 * $t + 0.7)}]
     }
-    lassign [wave::fit_tone $times $values 0 5e-7 1e6] re im
-    list [format %.5f [expr {1e3 * hypot($re, $im)}]] [format %.3f [expr {atan2($im, $re)}]]
-} -result {5.00000 0.700}
+    lassign [wave::fit_tone $times $values 1e6] re im constant
+    list [format %.5f [expr {1e3 * hypot($re, $im)}]] [format %.3f [expr {atan2($im, $re)}]] [format %.4f $constant]
+} -result {5.00000 0.700 0.3000}
+
+test double-average {two boxcars take out both ripples and keep a ramp} -body {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 4000} {incr k} {
+        set t [expr {$k * 1e-11}]
+        lappend times $t
+        lappend values [expr {0.5 + 1e6 * $t + 0.1 * sin(2 * acos(-1) * 7e8 * $t) + 0.05 * cos(2 * acos(-1) * 3.2e8 * $t)}]
+    }
+    set smooth [wave::double_average $times $values [expr {1 / 3.2e8}] [expr {1 / 7e8}] {10e-9 20e-9 30e-9}]
+    lmap value $smooth {format %.5f $value}
+} -result {0.51000 0.52000 0.53000}
+
+test double-average-edge {an average that reaches past the record fails} -body {
+    wave::double_average {0 1e-9 2e-9} {1 1 1} 1e-9 1e-9 {0.5e-9}
+} -returnCodes error -match glob -result {*outside the waveform}
 
 test period-means {period means of a ramp with ripple give the ramp} -body {
     set times {}

@@ -14,6 +14,7 @@ proc synthetic::write {path volts rates offset {slipFrom -1} {latency 6} {tau 0}
     set stop [expr {$settle + [llength $volts] * $samplesPerLevel * $period}]
     set events [open [file join [file dirname $path] whole.events] w]
     puts $events "record_start 10e-9"
+    puts $events "settle 25e-9"
     close $events
     set channel [open $path w]
     puts $channel "time v(vin_drive) v(clk) v(ph_main) v(ph_half) v(count_main) v(count_half) v(supply_mw)"

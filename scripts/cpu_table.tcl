@@ -1,0 +1,73 @@
+# CPU time of every simulation that a signoff run left, from ngspice's "rusage time" lines
+package require Tcl 8.6
+
+namespace eval cputable {}
+
+# Log files below a folder, depth first.
+proc cputable::logs {folder} {
+    set found {}
+    foreach path [lsort [glob -nocomplain -directory $folder *]] {
+        if {[file isdirectory $path]} {
+            lappend found {*}[cputable::logs $path]
+        } elseif {[string match *.log $path]} {
+            lappend found $path
+        }
+    }
+    return $found
+}
+
+# Seconds of analysis that a log reports, summed over its analyses, or "" where it reports none.
+proc cputable::seconds {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set total ""
+    foreach {line value} [regexp -all -inline -line {^Total analysis time \(seconds\) = ([-+0-9.eE]+)\s*$} $text] {
+        if {$total eq ""} {
+            set total 0.0
+        }
+        set total [expr {$total + $value}]
+    }
+    return $total
+}
+
+# {run seconds} for every log below root that reports its time, the run named by its folder.
+proc cputable::collect {root} {
+    set rows {}
+    foreach path [cputable::logs $root] {
+        set seconds [cputable::seconds $path]
+        if {$seconds ne ""} {
+            set run [file dirname [string range $path [string length $root]+1 end]]
+            if {[file tail $path] ni {run.log}} {
+                append run /[file rootname [file tail $path]]
+            }
+            lappend rows [list $run $seconds]
+        }
+    }
+    return $rows
+}
+
+proc cputable::table {rows} {
+    set lines [list "| Run | CPU s |" "|---|---|"]
+    set total 0.0
+    foreach row $rows {
+        lassign $row run seconds
+        lappend lines [format "| %s | %.0f |" $run $seconds]
+        set total [expr {$total + $seconds}]
+    }
+    lappend lines [format "| total, %d runs | %.0f (%.1f min) |" [llength $rows] $total [expr {$total / 60}]]
+    return [join $lines \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1 || ![file isdirectory [lindex $argv 0]]} {
+        puts stderr "usage: tclsh cpu_table.tcl FOLDER (a signoff run's output)"
+        exit 2
+    }
+    set rows [cputable::collect [file normalize [lindex $argv 0]]]
+    if {![llength $rows]} {
+        puts stderr "no simulation log below [lindex $argv 0] reports its CPU time"
+        exit 1
+    }
+    puts [cputable::table $rows]
+}

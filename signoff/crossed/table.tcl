@@ -1,0 +1,197 @@
+# Table of the crossed-corner runs: figures per crossing, then CPU seconds per run
+package require Tcl 8.6
+
+namespace eval crossed {}
+
+proc crossed::slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Corner names of a configuration, in file order.
+proc crossed::corners {config} {
+    set names {}
+    set inCorner 0
+    foreach line [split [crossed::slurp $config] \n] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            set inCorner [expr {$line eq {[[corner]]}}]
+        } elseif {$inCorner && [regexp {^name\s*=\s*"([^"]+)"} $line -> name]} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# Bounds of the rows that hold at every corner: figure -> {min value} and/or {max value}.
+# Rows limited to named corners and stretch rows do not bear on a crossing.
+proc crossed::bounds {paths} {
+    set bounds {}
+    foreach path $paths {
+        set inSpec 0
+        set row {}
+        foreach line [concat [split [crossed::slurp $path] \n] {{[end]}}] {
+            set line [string trim $line]
+            if {[string match {\[*} $line]} {
+                if {$inSpec && [dict exists $row figure] && ![dict exists $row skip]} {
+                    foreach side {min max} {
+                        if {[dict exists $row $side]} {
+                            dict set bounds [dict get $row figure] $side [dict get $row $side]
+                        }
+                    }
+                }
+                set inSpec [expr {$line eq {[[spec]]}}]
+                set row {}
+            } elseif {$inSpec} {
+                if {[regexp {^figure\s*=\s*"([^"]+)"} $line -> figure]} {
+                    dict set row figure $figure
+                } elseif {[regexp {^(min|max)\s*=\s*([-0-9.eE+]+)} $line -> side value]} {
+                    dict set row $side $value
+                } elseif {[regexp {^(corners|stretch)\s*=} $line]} {
+                    dict set row skip 1
+                }
+            }
+        }
+    }
+    return $bounds
+}
+
+# One run, named bench-corner or bench-corner-vin: {state figures seconds}, where figures maps
+# each printed name to the list of its values and state is ok, failed or not run.
+proc crossed::run {folder name} {
+    lassign [split $name -] bench corner vin
+    set out [file join $folder $name.out]
+    if {![file exists $out]} {
+        return [list "not run" {} ""]
+    }
+    set point [expr {$vin eq "" ? $corner : "${corner}_vin_$vin"}]
+    set base [file join $folder $name spec $bench $point]
+    set seconds ""
+    if {[file exists [file join $base run.log]]} {
+        regexp {Total analysis time \(seconds\) = ([0-9.]+)} [crossed::slurp [file join $base run.log]] -> seconds
+    }
+    if {![regexp {rc=(\d+)\s*$} [crossed::slurp $out] -> code] || $code != 0} {
+        return [list failed {} $seconds]
+    }
+    set figures {}
+    if {[file exists [file join $base post.log]]} {
+        foreach line [split [crossed::slurp [file join $base post.log]] \n] {
+            if {[regexp {^\s*(\w+)\s*=\s*([-0-9.eE+]+)\s*$} $line -> figure value]} {
+                dict lappend figures $figure $value
+            }
+        }
+    }
+    if {![dict size $figures] || $seconds eq ""} {
+        return [list failed $figures $seconds]
+    }
+    return [list ok $figures $seconds]
+}
+
+# The worst of a figure's values against its bounds, else its range; a miss is marked.
+proc crossed::cell {values bounds} {
+    set least [tcl::mathfunc::min {*}$values]
+    set greatest [tcl::mathfunc::max {*}$values]
+    set missed [expr {([dict exists $bounds min] && $least < [dict get $bounds min]) ||
+                      ([dict exists $bounds max] && $greatest > [dict get $bounds max])}]
+    if {[dict exists $bounds min] && ![dict exists $bounds max]} {
+        set text [format %.3g $least]
+    } elseif {[dict exists $bounds max] && ![dict exists $bounds min]} {
+        set text [format %.3g $greatest]
+    } elseif {[format %.3g $least] eq [format %.3g $greatest]} {
+        set text [format %.3g $least]
+    } else {
+        set text "[format %.3g $least] to [format %.3g $greatest]"
+    }
+    return [expr {$missed ? "$text, missed" : $text}]
+}
+
+proc crossed::table {folder config rowFiles runs} {
+    set corners [crossed::corners $config]
+    set bounds [crossed::bounds $rowFiles]
+    set lines {}
+    set order {}
+    set broken 0
+    set total 0.0
+    set timing {}
+    set cells {}
+    foreach name $runs {
+        lassign [split $name -] bench corner vin
+        lassign [crossed::run $folder $name] state figures seconds
+        set key [expr {$vin eq "" ? $bench : "$bench, vin $vin"}]
+        if {$state ne "ok"} {
+            incr broken
+            dict set cells $key * $corner $state
+            if {[lsearch -exact $order $key] < 0} {
+                lappend order $key
+            }
+        }
+        dict for {figure values} $figures {
+            set row "$key\t$figure"
+            if {[lsearch -exact $order $row] < 0} {
+                lappend order $row
+            }
+            set limit [expr {[dict exists $bounds $bench.$figure] ? [dict get $bounds $bench.$figure] : {}}]
+            dict set cells $row $corner [crossed::cell $values $limit]
+        }
+        if {$seconds ne ""} {
+            set total [expr {$total + $seconds}]
+            lappend timing [list $name $seconds]
+        }
+    }
+
+    lappend lines "| Bench | Figure | [join $corners { | }] |"
+    lappend lines "|---|---|[string repeat ---| [llength $corners]]"
+    foreach row $order {
+        if {[string first \t $row] < 0} {
+            continue
+        }
+        lassign [split $row \t] key figure
+        set entries {}
+        foreach corner $corners {
+            if {[dict exists $cells $key * $corner]} {
+                lappend entries [dict get $cells $key * $corner]
+            } elseif {[dict exists $cells $row $corner]} {
+                lappend entries [dict get $cells $row $corner]
+            } else {
+                lappend entries "not run"
+            }
+        }
+        lappend lines "| $key | $figure | [join $entries { | }] |"
+    }
+    foreach row $order {
+        if {[string first \t $row] < 0 && ![llength [lsearch -all -inline -glob $order "$row\t*"]]} {
+            set entries [lmap corner $corners {
+                expr {[dict exists $cells $row * $corner] ? [dict get $cells $row * $corner] : "not run"}
+            }]
+            lappend lines "| $row | (none) | [join $entries { | }] |"
+        }
+    }
+    lappend lines ""
+    lappend lines "| Run | CPU seconds |"
+    lappend lines "|---|---|"
+    foreach entry $timing {
+        lappend lines [format "| %s | %.0f |" {*}$entry]
+    }
+    lappend lines [format "| total | %.0f |" $total]
+    return [list [join $lines \n] $broken]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 4} {
+        puts stderr "usage: table.tcl FOLDER CONFIG ROW_FILES RUN..."
+        exit 2
+    }
+    set runs [lassign $argv folder config rowFiles]
+    if {[catch {crossed::table $folder $config [split $rowFiles ,] $runs} result]} {
+        puts stderr "crossed table: $result"
+        exit 1
+    }
+    lassign $result text broken
+    puts $text
+    if {$broken} {
+        puts stderr "crossed table: $broken runs failed or did not run"
+        exit 1
+    }
+}
