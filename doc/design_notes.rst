@@ -119,12 +119,13 @@ Long phase wires
 
 Per-finger extraction runs slower
    Magic extracts one transistor per finger (766 in all). Simulated that way the ring runs at
-   450 MHz, against 521 MHz for the same layout with its fingers merged: PSP gives eight
-   separate 3.5 um devices 14.1 fF of gate overlap capacitance at 0.85 V, against 9.2 fF for one
-   28 um device of eight fingers. We sign off on the merged netlist (scripts/merge_fingers.tcl),
-   which has the schematic's form, the form that the kit's models take for a fingered device,
-   and takes 27 s of CPU for 100 ns against 216 s. Which of the two the silicon follows is not
-   settled here.
+   450 MHz, against 521 MHz for the same layout with its fingers merged. In the kit's models one
+   28 um device of eight fingers and eight 3.5 um devices with the same diffusion carry the same
+   current to seven digits, but the eight devices have 9.8 fF more gate capacitance at every gate
+   bias (tt, drain at 0.85 V), a fixed term of about 1.4 fF for each device. Every device here is
+   one generator cell, whose fingers share one gate connection, so we take that term once per
+   cell and sign off on the merged netlist (scripts/merge_fingers.tcl). It also takes 27 s of
+   CPU for 100 ns of the core against 216 s. Which form the silicon follows is not settled here.
 
 Latch
 -----
@@ -136,6 +137,30 @@ StrongARM too slow at slow
    moved to a double-tail latch: the PMOS input stage has its own clocked tail, and the latch
    stage has an NMOS tail and is released by the input stage's outputs. It resolves 1 mV in
    0.37 to 0.44 ns at slow and 0.23 ns at tt.
+
+Ring phases cross near the rails
+   A phase latch compares two adjacent phases, which are complementary, so their difference
+   passes zero only while one rises and the other falls. A lone ring on a fixed vreg of 0.75 and
+   0.95 V, with the latch input load and the clock, showed those crossings at 5 to 15 % and 86 to
+   94 % of vreg at tt, slow and fast, highest at 0.863 V. The latch bench therefore decides 1 mV
+   at 0.865 V and at 0.086 V.
+
+Latch decision time at slow
+   The latch bench gives 0.575 ns at slow for q rising after +1 mV at the upper crossing, and
+   0.518 ns at the lower one, with the array's clock buffer, 500 ohm and 130 fF on each input
+   and 4 fF on q (schematic). That leaves 25 ps to the project's 0.6 ns row. tt gives 0.307 ns
+   and fast 0.212 ns. A q keeper drawn at 1.5 um instead of 0.15 um gives 0.674 ns at slow, and
+   that slip is the planted fault on this row.
+
+Input stage off at the upper crossing
+   At the upper crossing the latch takes 326 fJ per cycle at tt, and 436 fJ at ss, -40 C,
+   1.32 V, against the plan's 60 fJ. The lower crossing takes 34 to 69 fJ. With both inputs near
+   0.865 V the PMOS input pair conducts too little to lift dp and dm, which stay between -0.3 and
+   0 V. The pull-ups that they gate stay on, and the latch stage decides against them with about
+   160 uA for the whole clock-high half. Only the latch at the moving ring edge sees both inputs
+   high, so the array's mean lies far below this case, which we have not measured. The decision
+   there comes from the latch stage rather than the input pair, so its offset at that crossing
+   needs a mismatch run. Open.
 
 Slow SR output
    A NOR set-reset latch with stacked PMOS added about 150 ps. Push-pull drivers from the latch
@@ -263,4 +288,22 @@ Ring start in the model bench
    With the ring nodes held at 0.7 V while the input sat at 0.74 V, vreg overshot by 126 mV when
    the transient released the nodes and took about 15 ns to return. The held level is now the
    first input level, which leaves 44 mV of overshoot, and the first 10 ns are not used.
+
+Crossed corners
+---------------
+
+Pass device in triode when hot at the low supply
+   At 105 C and 1.08 V with Vin = 0.95 V (ff and ss), the loop bench finds the loop gain below
+   one at its lowest tone (0.65 and 0.67 at 10 MHz), with intermodulation at 90 to 120 MHz, and
+   gives no margin. DC rail rejection falls to 59 and 69 dB, still inside the row. The pass
+   device has 126 mV across it, and when hot its saturation voltage is 185 to 211 mV against
+   128 mV at slow, so it works in triode with gm/gds of 2.7 to 4.5 instead of 9.5. vreg still
+   settles to 0.9499 V and start-up and slew hold. A wider pass device buys that margin but
+   pushes the top cascode into triode at fast. Open, and listed in ``signoff/pending``.
+
+Crossed corners run outside CI
+   ``make crossed`` runs vco, startup, loop and psrr at both inputs, and latch, at six crossings
+   of the specification's supply, temperature and passive ranges: 42 runs, about 4200 CPU
+   seconds, 26 minutes at three at once. Every row that produced a figure holds at every
+   crossing.
 
