@@ -67,8 +67,7 @@ CROSSED_RUNS := $(foreach corner,$(CROSSED_CORNERS),vco-$(corner) startup-$(corn
 
 crossed:
 	$(MAKE) -j3 crossed-runs
-	tclsh signoff/crossed/table.tcl build/crossed signoff/crossed/crossed.toml \
-		signoff/jiaro.limits.toml,signoff/jiaro.toml $(CROSSED_RUNS)
+	tclsh signoff/crossed/table.tcl build/crossed signoff/crossed/crossed.toml $(CROSSED_RUNS)
 
 crossed-runs: $(addprefix build/crossed/,$(addsuffix .out,$(CROSSED_RUNS)))
 

@@ -341,11 +341,6 @@ proc wave::period_means {times values crossings} {
     return [list $middles $means]
 }
 
-proc wave::magnitude {complex} {
-    lassign $complex re im
-    return [expr {hypot($re, $im)}]
-}
-
 # Flat stretches of a staircase: {start stop level} for each run of samples within tolerance
 # of its first value and lasting at least minimum seconds.
 proc wave::levels {times values tolerance minimum} {

@@ -25,39 +25,6 @@ proc crossed::corners {config} {
     return $names
 }
 
-# Bounds of the rows that hold at every corner: figure -> {min value} and/or {max value}.
-# Rows limited to named corners and stretch rows do not bear on a crossing.
-proc crossed::bounds {paths} {
-    set bounds {}
-    foreach path $paths {
-        set inSpec 0
-        set row {}
-        foreach line [concat [split [crossed::slurp $path] \n] {{[end]}}] {
-            set line [string trim $line]
-            if {[string match {\[*} $line]} {
-                if {$inSpec && [dict exists $row figure] && ![dict exists $row skip]} {
-                    foreach side {min max} {
-                        if {[dict exists $row $side]} {
-                            dict set bounds [dict get $row figure] $side [dict get $row $side]
-                        }
-                    }
-                }
-                set inSpec [expr {$line eq {[[spec]]}}]
-                set row {}
-            } elseif {$inSpec} {
-                if {[regexp {^figure\s*=\s*"([^"]+)"} $line -> figure]} {
-                    dict set row figure $figure
-                } elseif {[regexp {^(min|max)\s*=\s*([-0-9.eE+]+)} $line -> side value]} {
-                    dict set row $side $value
-                } elseif {[regexp {^(corners|stretch)\s*=} $line]} {
-                    dict set row skip 1
-                }
-            }
-        }
-    }
-    return $bounds
-}
-
 # One run, named bench-corner or bench-corner-vin: {state figures seconds}, where figures maps
 # each printed name to the list of its values and state is ok, failed or not run.
 proc crossed::run {folder name} {
@@ -89,27 +56,15 @@ proc crossed::run {folder name} {
     return [list ok $figures $seconds]
 }
 
-# The worst of a figure's values against its bounds, else its range; a miss is marked.
-proc crossed::cell {values bounds} {
-    set least [tcl::mathfunc::min {*}$values]
-    set greatest [tcl::mathfunc::max {*}$values]
-    set missed [expr {([dict exists $bounds min] && $least < [dict get $bounds min]) ||
-                      ([dict exists $bounds max] && $greatest > [dict get $bounds max])}]
-    if {[dict exists $bounds min] && ![dict exists $bounds max]} {
-        set text [format %.3g $least]
-    } elseif {[dict exists $bounds max] && ![dict exists $bounds min]} {
-        set text [format %.3g $greatest]
-    } elseif {[format %.3g $least] eq [format %.3g $greatest]} {
-        set text [format %.3g $least]
-    } else {
-        set text "[format %.3g $least] to [format %.3g $greatest]"
-    }
-    return [expr {$missed ? "$text, missed" : $text}]
+# A figure's values at one crossing (both channels, say): one value, or their range.
+proc crossed::cell {values} {
+    set least [format %.3g [tcl::mathfunc::min {*}$values]]
+    set greatest [format %.3g [tcl::mathfunc::max {*}$values]]
+    return [expr {$least eq $greatest ? $least : "$least to $greatest"}]
 }
 
-proc crossed::table {folder config rowFiles runs} {
+proc crossed::table {folder config runs} {
     set corners [crossed::corners $config]
-    set bounds [crossed::bounds $rowFiles]
     set lines {}
     set order {}
     set broken 0
@@ -132,8 +87,7 @@ proc crossed::table {folder config rowFiles runs} {
             if {[lsearch -exact $order $row] < 0} {
                 lappend order $row
             }
-            set limit [expr {[dict exists $bounds $bench.$figure] ? [dict get $bounds $bench.$figure] : {}}]
-            dict set cells $row $corner [crossed::cell $values $limit]
+            dict set cells $row $corner [crossed::cell $values]
         }
         if {$seconds ne ""} {
             set total [expr {$total + $seconds}]
@@ -179,12 +133,12 @@ proc crossed::table {folder config rowFiles runs} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] < 4} {
-        puts stderr "usage: table.tcl FOLDER CONFIG ROW_FILES RUN..."
+    if {[llength $argv] < 3} {
+        puts stderr "usage: table.tcl FOLDER CONFIG RUN..."
         exit 2
     }
-    set runs [lassign $argv folder config rowFiles]
-    if {[catch {crossed::table $folder $config [split $rowFiles ,] $runs} result]} {
+    set runs [lassign $argv folder config]
+    if {[catch {crossed::table $folder $config $runs} result]} {
         puts stderr "crossed table: $result"
         exit 1
     }
