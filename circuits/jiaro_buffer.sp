@@ -4,7 +4,7 @@
 
 * cascode bias
 xmbias_sink vcasp nbias vss vss sg13_lv_nmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 8 uA, sets the fold sinks
-xmbias_casp vcasp vcasp vdd vdd sg13_lv_pmos w=2.6u l=1u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u $ top devices 20 to 30 mV out of triode
+xmbias_casp vcasp vcasp vdd vdd sg13_lv_pmos w=2.6u l=1u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u $ PMOS cascode bias, diode
 xmbias_copy vcasn vcasp vdd vdd sg13_lv_pmos w=2.6u l=1u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u $ 8 uA
 xmbias_casn vcasn vcasn nsink vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmbias_nsink nsink nsink vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ weak inversion, low sink vdsat

@@ -74,7 +74,9 @@ Slow corner below the planned floor
    every corner. A ring fast enough for 250 MHz there would pass 600 MHz at tt, and a longer
    channel (0.15 um gives about 228 MHz) costs span at fast (1.65 instead of 1.71). We kept
    0.13 um. The floor is a budget, not a row, and the count tracker works at any rate, so the
-   cost is fewer phase steps per sample at slow. This stays open for the next pass on the ring.
+   cost is fewer phase steps per sample at slow. With the drawn core's wiring the ring runs at
+   171 MHz there (vco bench, extracted), about 16 steps a sample. This stays open for the next
+   pass on the ring.
 
 Layout
 ------
