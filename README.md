@@ -31,8 +31,8 @@ wire is drawn 77 um long.
 
 ## Results
 
-Figures from `make test` as `.ci/run` ran it on a clean clone of this project on 2026-12-20
-(`signoff run` of signoff/jiaro.toml and signoff/jiaro_core.toml). jiaro_core comes from its
+Figures from `make test` as `.ci/run` ran it on a clean clone of this project (commit b27e13c) on
+2026-12-20 (`signoff run` of signoff/jiaro.toml and signoff/jiaro_core.toml). jiaro_core comes from its
 extracted layout, with parallel fingers merged; the latch arrays, the divider and the bias diode
 are schematics. Where a row is judged on each channel or at both inputs, the worst is given.
 
@@ -127,19 +127,21 @@ its six runs a corner (nominal and five samples) together.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| vco | 228 | 299 | 243 |
-| psrr | 61 / 160 | 61 / 122 | 84 / 175 |
-| loop | 23 / 63 | 22 / 43 | 30 / 68 |
-| startup | 65 | 60 | 72 |
-| latch | 31 | 33 | 33 |
-| whole | 559 | 500 | 722 |
-| model, six runs | 486 | 650 | 505 |
-| latch fault (latch bench, patched copy) | 31 | 35 | 32 |
-| vco of jiaro_core.toml | 225 | 299 | 240 |
+| vco | 269 | 344 | 282 |
+| psrr | 77 / 197 | 73 / 155 | 106 / 189 |
+| loop | 32 / 69 | 25 / 47 | 33 / 70 |
+| startup | 64 | 60 | 70 |
+| latch | 59 | 52 | 48 |
+| whole | 703 | 626 | 989 |
+| model, six runs | 550 | 803 | 777 |
+| latch fault (latch bench, patched copy) | 50 | 54 | 48 |
+| vco of jiaro_core.toml | 297 | 386 | 316 |
 
-The total is 6,260 CPU seconds (104 minutes) over 48 runs, and `.ci/run` took 23 minutes on
+The total is 7,916 CPU seconds (132 minutes) over 48 runs, and `.ci/run` took 29 minutes on
 this eight-core machine, against a budget of 150 CPU-minutes and 30 minutes. On a two-core
-machine the same simulations need about 52 minutes.
+machine the same simulations need about 66 minutes. An earlier clean-clone run of the same
+benches, with identical figures, took 104 CPU-minutes and 23 minutes, so the machine's load moves
+these times by a quarter.
 
 ## Use
 
