@@ -4,12 +4,16 @@ CORNER ?= tt
 BENCH ?= whole
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all whole bench cosim test test-scripts test-rtl signoff cpu clean layout layout-extracted layout-png
+.PHONY: all whole bench cosim harness test test-scripts test-python test-rtl signoff cpu clean layout layout-extracted layout-png
 
 all: whole
 
 cosim:
 	$(MAKE) -C tests/rtl cosim ROOT=$(CURDIR)
+
+# both channel models with the engine, which the model bench runs
+harness:
+	$(MAKE) -C model harness ROOT=$(CURDIR)
 
 # whole circuit at one corner; the script prints each decoded level
 whole: cosim layout-extracted
@@ -17,18 +21,22 @@ whole: cosim layout-extracted
 	@grep -h "^level" build/sim/whole-$(CORNER)/spec/whole/$(CORNER)/post.log
 
 # any bench while designing, e.g. make bench BENCH=vco CORNER=fast
-bench: cosim layout-extracted
+bench: cosim harness layout-extracted
 	signoff sim signoff/jiaro.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)-$(CORNER)
 
-test: test-scripts test-rtl signoff
+test: test-scripts test-python test-rtl signoff
 
 test-scripts:
 	tclsh tests/scripts/all.tcl
 
+# numpy scripts: spectra, the engine's reference and the datasheet's rejection
+test-python:
+	python3 -m unittest discover -s tests/scripts -p 'test_*.py'
+
 test-rtl:
 	$(MAKE) -C tests/rtl test ROOT=$(CURDIR)
 
-signoff: cosim layout-extracted
+signoff: cosim harness layout-extracted
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # CPU time of every simulation of the last signoff runs, for the README
@@ -79,3 +87,16 @@ build/crossed/%.out: crossed-force
 		--out build/crossed/$* >$@ 2>&1; echo "rc=$$?" >>$@; tail -n 3 $@
 
 crossed-force:
+
+# engine through the kit's stock OpenROAD flow, on one core
+.PHONY: flow
+flow:
+	signoff sim signoff/jiaro.toml flow --out build/sim/flow
+
+# datasheet plots, committed: from the last signoff run of signoff/jiaro.toml and the model sweeps
+.PHONY: datasheet-plots
+datasheet-plots:
+	$(MAKE) -s -C model sweeps ROOT=$(CURDIR) > build/model/sweeps.txt
+	python3 scripts/datasheet_plots.py --sweeps build/model/sweeps.txt --out doc \
+		--model $(foreach corner,tt slow fast,build/signoff/jiaro/spec/model/$(corner)) \
+		--psrr $(foreach corner,tt slow fast,build/signoff/jiaro/spec/psrr/$(corner)_vin_0.95)

@@ -291,6 +291,42 @@ Ring start in the model bench
    the transient released the nodes and took about 15 ns to return. The held level is now the
    first input level, which leaves 44 mV of overshoot, and the first 10 ns are not used.
 
+Channel model
+-------------
+
+Fit misfit was the bench, not the curve
+   The fifth-order fit of the model bench's sweep left 0.014 to 0.030 % of span of misfit, and
+   fits of order 6, 7 and 9 left the same 0.014 to 0.015 % rms at tt. The residual is a beat of
+   about 0.03 % between ring and clock along the ramp, with a period near 10 ns. The bench now
+   averages each point over one clock period and one ring period, which also removes a
+   curvature bias of up to 0.026 % at the ends of the range, and the fit residual is 0.007 to
+   0.016 % rms. Against 21 settled levels at tt the curve lies within 0.036 % of each level.
+
+curve_error_pct is mostly the buffer's settling tail
+   The model's own output at 0.78, 0.85 and 0.92 V lies 0.10 to 0.11 % of span from the settled
+   transistor levels at every corner. Most of it is the buffer's slow tail at the reference
+   levels, which the model's single pole does not carry.
+
+Buffer noise above the plan
+   Integrating the .noise spectrum exactly from 1 kHz to 2.5 MHz gives 21.2 uV rms at tt,
+   16.9 uV at slow and 26.3 uV at fast, input-referred, against the plan's 20 uV and the 17.5 uV
+   of the first landing. The earlier figure came from ngspice's own total over a coarse sweep,
+   which reads about 10 % low. The half channel sees 29 uV at tt with the divider's thermal
+   noise (20.4 uV, as 4kTR predicts). The SNDR row still holds in the model, with little margin
+   at fast.
+
+Ring noise from the trip point reads low
+   The ring's white frequency noise comes from .noise of one stage held at its trip point, where
+   both devices carry about 27 uA, while a real transition carries about 1 mA. The estimate
+   (48 to 169 fs of jitter per period) is therefore likely low, and the model says so.
+
+Model memory against the extracted core
+   A full-scale 2.5 MHz tone through jiaro_core (``make -C model memory``, tt) follows the
+   static curve at its own vreg to -78 dBc, so the ring is memoryless. The whole channel model
+   differs from the transistors by -64 dBc once the delay is aligned, because the extracted
+   buffer lags about 2 ns (1.85 degrees) more than the model's single pole. The two channels see
+   nearly the same lag, so the split observable cancels most of it.
+
 Crossed corners
 ---------------
 

@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 requirements and the plan. They worked concrete cases through it by reading and arithmetic and
 reported only faults that they could show. A second reading of the plan added three cases
 (rows 13 to 15), and a review of the first landing, which read the netlists, benches, scripts
-and logs and ran a clean clone's CI, added rows 16 to 23. Each row names the run or test that
-covers it now, or says that its part is not built yet and stands in ``signoff/pending``.
+and logs and ran a clean clone's CI, added rows 16 to 23. A reading of the plan for the engine
+and the model against the circuits as built, by arithmetic only, added rows 24 to 28. Each row
+names the run or test that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +31,9 @@ covers it now, or says that its part is not built yet and stands in ``signoff/pe
        weight diverged by word 4,876 in a numpy run.
      - high
      - w0 steps with e, and g, w2, w3, w4 step against e times Dm to Dm^4.
-     - Not built yet (LMS); listed in ``signoff/pending``.
+     - rtl bench, case known_curve: a synthetic pair with a known curve and a DC offset, whose
+       weights must reach their analytic values; the numpy reference matches it word for word.
+       The planted fault lms_sign flips one step and must fail that bench.
    * - 3
      - The span fails at fast. With an effective threshold near 0.33 V at ff and 105 C the span is
        1.29 to 1.37, and longer devices lower the threshold.
@@ -65,21 +68,22 @@ covers it now, or says that its part is not built yet and stands in ``signoff/pe
        count moves 16.9 steps in one sample and the tracker stays 30 steps low.
      - medium
      - Unity gain at most 40 MHz, and a sticky slip flag for any count change above 12 steps.
-     - RTL bench: a 16-step change sets the flag, a 10-step change does not. The model's
-       full-scale step is not built yet.
+     - Front-end RTL bench: a 16-step change sets the flag, a 10-step change does not. rtl
+       bench, case count_jump: the engine holds its weights and takes the origin again.
    * - 8
      - A cubic correction leaves -62 to -66 dB at slow, where the ring runs 0.15 to 0.35 V above
        threshold, and a three-parameter alpha-law fit hides it.
      - high
      - The engine adds w4 D^4, and the model's curve is a fifth-order polynomial fitted on
        alternate points of a 21-point sweep and checked on all 21.
-     - Not built yet (LMS, model); the vco bench already sweeps 21 levels.
+     - rtl bench, case quartic_curve (w4 takes the quartic term, not w2); model bench at slow,
+       whose curve is checked on all 21 points.
    * - 9
      - The settling figure measures noise: short-window harmonic bins sit near -87 dBc while the
        converged distortion is -90 to -110 dB.
      - high
      - Settling is read from the weights applied to the noise-free curve every 256 words.
-     - Not built yet (model).
+     - model bench (settle_samples) and the settle tests of scripts/model_figures.py.
    * - 10
      - The whole-circuit figure carries the tracker's offset, a multiple of 30 set at reset, and a
        comparison modulo 30 would hide a whole-turn slip.
@@ -107,7 +111,7 @@ covers it now, or says that its part is not built yet and stands in ``signoff/pe
      - high
      - Both channels must keep one origin: align their multiples of 30, subtract one shared
        offset and let w0 take the rest. The model bench needs off-centre tones.
-     - Not built yet (DC tracker, model); the rule stands in ``signoff/pending``.
+     - rtl bench, cases off_centre and reset_at (channel models); the engine's fixed origin.
    * - 14
      - With a quiet input the gain weight g drifts without limit: E[e Dm] is -sigma^2 whatever g
        is, so g gains mu sigma^2 every word, and a returning tone then pulls w3 and gives HD3 near
@@ -115,7 +119,8 @@ covers it now, or says that its part is not built yet and stands in ``signoff/pe
      - medium
      - Freeze the weight updates while the windowed power of Dm is below a threshold well above
        the noise, and saturate g. The engine bench needs a tone, long idle, tone case.
-     - Not built yet (LMS); the rule stands in ``signoff/pending``.
+     - rtl bench, case level_gate: -3 dBFS, a long -17 dBFS stretch, -3 dBFS, long idle, and
+       the tone again, with the weights held through the quiet stretches.
    * - 15
      - The symmetrical OTA does not make the pass gate follow vdd: its two PMOS output
        conductances cancel, the gate stays referred to ground, and DC rejection is only the first
@@ -179,5 +184,44 @@ covers it now, or says that its part is not built yet and stands in ``signoff/pe
        20 ns. Above the loop's bandwidth the rail reaches the ring almost undivided, and a SoC
        rail's noise near the clock and its harmonics folds into the band.
      - low
-     - The datasheet will show rejection against frequency up to 320 MHz from the same bench.
-     - Not built yet (datasheet); it stands in ``signoff/pending``.
+     - The datasheet shows rejection against frequency up to 320 MHz from the same bench's
+       step record (scripts/rejection.py).
+     - psrr bench record; the datasheet's rejection plot.
+   * - 24
+     - settle_samples could not be read as defined. Each word carries about 2.5 LSB rms of noise,
+       the weight jitter sets the converged THD near -80 dB, and a single read of THD from the
+       weights is a one-degree chi-square variable, of which only 11 % fall within 1 dB of the mean.
+     - high
+     - THD is averaged in power over a centred window of 2^16 words (256 reads), and the figure is
+       the first read after which that average stays within 1 dB of the mean of the last 2^16
+       words.
+     - Settle tests of scripts/model_figures.py: a known exponential with one-degree chi-square
+       jitter, and a trajectory that never settles.
+   * - 25
+     - A DC tracker, not a fixed point, set the polynomial's origin. At slow, a reset with the input
+       at 0.92 V left the count at vcm 6,940 LSB from zero, and the weights grew threefold per
+       word; with cal_enable low a moving mean took HD2 from -70 to -49 dB.
+     - high
+     - One fixed origin: after reset or a slip the engine aligns the channels' multiples of 30,
+       averages 2 D_half - D_main over 4096 words with the weights held, and subtracts it from both
+       channels until the next reset or slip. w0 takes the rest.
+     - rtl bench, cases reset_at (0.92 and 0.78 V), off_centre and enable_low.
+   * - 26
+     - Updates at moderate levels let the main channel's noise bias g and w3: after a long
+       -17 dBFS tone, HD3 reads -50.5 dB when the tone returns to -3 dBFS.
+     - medium
+     - Updates run only while the windowed variance of Dm is above about -10 dBFS, and g saturates.
+     - rtl bench, case level_gate.
+   * - 27
+     - thd_gain_db from a run that calibrates from word 0 reads "before" over words that are
+       mostly calibrated already, so a 39 dB gain reads 19.4 dB.
+     - medium
+     - cal_enable is held low for the first 2^16 words, which give THD before calibration.
+     - model bench (thd_gain_db).
+   * - 28
+     - curve_error_pct compared the fit with its own points, so it could not fail; a ramp's lag
+       would move every frequency 10.5 mV and still read 0.05 %.
+     - medium
+     - The figure compares the channel model's own output at 0.78, 0.85 and 0.92 V with settled
+       transistor levels in the same bench.
+     - model bench (curve_error_pct).

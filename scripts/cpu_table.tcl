@@ -1,4 +1,5 @@
-# CPU time of every simulation that a signoff run left, from ngspice's "rusage time" lines
+# CPU time of every simulation that a signoff run left, from ngspice's "rusage time" lines and
+# from the line that a command bench prints for itself and all it ran
 package require Tcl 8.6
 
 namespace eval cputable {}
@@ -31,10 +32,36 @@ proc cputable::seconds {path} {
     return $total
 }
 
-# {run seconds} for every log below root that reports its time, the run named by its folder.
+# Seconds that a command bench's log reports for the whole command, or "".
+proc cputable::command_seconds {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^command CPU time \(seconds\) = ([0-9.]+)\s*$} $text -> value]} {
+        return $value
+    }
+    return ""
+}
+
+# {run seconds} for every log below root that reports its time, the run named by its folder. A
+# command bench's own total already holds the simulations it ran, so their logs are left out.
 proc cputable::collect {root} {
     set rows {}
+    set commands {}
     foreach path [cputable::logs $root] {
+        if {[file tail $path] eq "command.log"} {
+            set seconds [cputable::command_seconds $path]
+            if {$seconds ne ""} {
+                set run [file dirname [string range $path [string length $root]+1 end]]
+                dict set commands [file dirname $path] 1
+                lappend rows [list $run $seconds]
+            }
+        }
+    }
+    foreach path [cputable::logs $root] {
+        if {[dict exists $commands [file dirname $path]]} {
+            continue
+        }
         set seconds [cputable::seconds $path]
         if {$seconds ne ""} {
             set run [file dirname [string range $path [string length $root]+1 end]]
@@ -44,7 +71,7 @@ proc cputable::collect {root} {
             lappend rows [list $run $seconds]
         }
     }
-    return $rows
+    return [lsort -index 0 $rows]
 }
 
 proc cputable::table {rows} {

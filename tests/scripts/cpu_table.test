@@ -42,4 +42,49 @@ test command-empty {a folder with no timed log fails} -setup {
     removeDirectory cpu-empty
 } -returnCodes error -match glob -result {*reports its CPU time*}
 
+test collect-command {a command bench's own total stands for the simulations it ran} -setup {
+    set folder [makeDirectory cpu-command]
+    log [file join $folder spec model tt command.log] {"shape_pct = 0.01" "command CPU time (seconds) = 140.5"}
+    log [file join $folder spec model tt model_core.log] {"Total analysis time (seconds) = 100"}
+    log [file join $folder spec vco tt run.log] {"Total analysis time (seconds) = 12.5"}
+} -body {
+    cputable::collect $folder
+} -cleanup {
+    removeDirectory cpu-command
+} -result {{spec/model/tt 140.5} {spec/vco/tt 12.5}}
+
+test command-without-total {a command log without its total leaves the simulations counted} -setup {
+    set folder [makeDirectory cpu-command-bare]
+    log [file join $folder spec model tt command.log] {"shape_pct = 0.01"}
+    log [file join $folder spec model tt model_core.log] {"Total analysis time (seconds) = 100"}
+} -body {
+    cputable::collect $folder
+} -cleanup {
+    removeDirectory cpu-command-bare
+} -result {{spec/model/tt/model_core 100.0}}
+
+source [file join [file dirname [info script]] .. .. scripts cpu_self.tcl]
+
+test self-seconds {user, system and waited children's ticks add up, a name with spaces and brackets skipped} -setup {
+    set folder [makeDirectory cpu-stat]
+    log [file join $folder stat] {"4242 (tcl sh) x) S 1 2 3 4 5 6 7 8 9 10 150 50 200 100 20 0 1"}
+} -body {
+    cpuself::seconds [file join $folder stat]
+} -cleanup {
+    removeDirectory cpu-stat
+} -result 5.0
+
+test self-garbled {a stat line without tick counts fails} -setup {
+    set folder [makeDirectory cpu-stat-garbled]
+    log [file join $folder stat] {"4242 (tclsh) S 1 2 3 4 5 6 7 8 9 10 x y"}
+} -body {
+    cpuself::seconds [file join $folder stat]
+} -cleanup {
+    removeDirectory cpu-stat-garbled
+} -returnCodes error -match glob -result {*too short*}
+
+test self-live {this process has used some CPU time} -body {
+    expr {[cpuself::seconds] >= 0 && [cpuself::seconds] < 1e6}
+} -result 1
+
 cleanupTests
