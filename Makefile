@@ -88,10 +88,13 @@ build/crossed/%.out: crossed-force
 
 crossed-force:
 
-# engine through the kit's stock OpenROAD flow, on one core
+# The engine through the kit's stock OpenROAD flow on one core, outside CI: one run of the
+# 13,500-cell engine takes over an hour, most of it in detailed routing.
 .PHONY: flow
 flow:
-	signoff sim signoff/jiaro.toml flow --out build/sim/flow
+	rm -rf build/flow-run && mkdir -p build/flow-run
+	SIGNOFF_DIR=$(CURDIR)/build/flow-run tclsh scripts/flow.tcl >build/flow-run/flow.out 2>&1; \
+		status=$$?; cat build/flow-run/flow.out; exit $$status
 
 # datasheet plots, committed: from the last signoff run of signoff/jiaro.toml and the model sweeps
 .PHONY: datasheet-plots
