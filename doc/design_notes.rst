@@ -291,6 +291,62 @@ Ring start in the model bench
    the transient released the nodes and took about 15 ns to return. The held level is now the
    first input level, which leaves 44 mV of overshoot, and the first 10 ns are not used.
 
+Engine
+------
+
+One-cycle multiplier missed the clock by 4.6 ns
+   The first LMS took each product of its 16-slot schedule in one clock, and a 16 by 20 bit
+   multiply took about 8 ns at the slow Liberty corner against the 3.125 ns period. The
+   multiply-add is now a radix-4 Booth array with carry-save reduction and one carry-select add,
+   four clocks from operands to product. Each word's polynomial then uses w2 and w4 from the
+   update two words back and w3 from three words back, which the numpy reference models exactly.
+
+Timing at 3.125 ns not closed
+   Three stock-flow runs are recorded. The one-cycle multiplier missed by 4.6 ns. With the
+   pipelined multiplier the routed engine missed by 1.59 ns (614 failing endpoints), worst in
+   the front end's sinc2, whose combs chain two 16-bit subtractions in one clock, and the
+   latch-word inputs missed by 1.13 ns after the clock tree. The last RTL, with four engine adders
+   split, has no complete routed run: its estimate before placement is -1.06 ns in the sinc2 and
+   -0.56 ns in the LMS. The engine is 13,516 cells with 1,978 flip-flops against the 6,000 cells
+   planned, and one stock-flow run of it takes over an hour of one core, most of it in detailed
+   routing (the front end alone took 11 CPU-minutes). ``make flow`` runs it outside CI, and the
+   flow rows stand in ``signoff/pending``.
+
+The origin's first word came out uncorrected
+   The word that raised origin_valid left the origin block without the origin subtracted, 4,232
+   LSB off in a numpy run, which spread over every bin and read the model's uncalibrated floor
+   about 26 dB high. The model harness skips 16 words after reset, after the origin, until the
+   engine is mended.
+
+Settling misses its row
+   THD of the weights applied to the noise-free curve converges to about -68 dB at tt, set by the
+   weights' jitter, and its 2^16-word average still drifts by 0.25 to 0.5 dB, so the last read
+   outside 1 dB of the final mean falls late. Three step sets were run on the model at tt with the
+   same channel parameters and seed (the model harness rebuilt with each set, on the parameter
+   file of a tt nominal model bench run, noise seed 0): the design's (w0 2^-6, g 2^-15,
+   w2 2^-10, w3 2^-12, w4 2^-9) settled in 364,032 words with SNDR 62.2 dB, all steps halved in
+   386,816 words (SNDR 64.2 dB), and all doubled in 292,608 words (SNDR 59.8 dB). The row asks
+   for 262,144. Larger steps converge sooner but raise the floor, and the row's window stays
+   noisy. A step schedule (large steps first, then small) is the next thing to try.
+
+SNDR at fast with mismatch
+   At fast the nominal run gives 60.05 dB, noise-limited (26 uV of buffer noise, ring and
+   quantization noise, and the weights' jitter), and the five mismatch samples give 57.9 to
+   59.8 dB, because their channels' shapes differ by 0.011 to 0.043 % of span and one polynomial
+   leaves up to -66 dB of distortion in the main channel. On the same five samples, halved steps
+   gave 38.7 to 59.7 dB (they do not converge within the run at fast) and doubled steps 55.0 to
+   57.3 dB. The remedy lies in the circuit (buffer noise at fast, ring matching), not in the
+   steps. The row stands in ``signoff/pending``.
+
+Off-centre tones calibrate slowly
+   With the tone on one side of vcm the split error hardly tells g, w2, w3 and w4 apart, and the
+   slowest LMS mode takes some 10^7 words, so the engine bench asks an off-centre tone for 6 dB of
+   improvement and bounded weights, not the centred tone's figure.
+
+A second slip is not seen
+   The front end's slip flags are sticky, so the origin is taken again on the first slip of a
+   channel only. A second slip before reset leaves the origin one turn off.
+
 Channel model
 -------------
 

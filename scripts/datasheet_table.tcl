@@ -123,7 +123,11 @@ proc sheet::source {row netlist} {
         model.* {return "model, curve from the extracted core"}
         rtl.* {return "RTL simulation"}
         flow.* {return "OpenROAD flow"}
-        default {return $netlist}
+        default {
+            # signoff names a run on the configured extraction "configured", and one that also
+            # takes schematic cells (latches, divider) "schematic"
+            return [dict get {configured "extracted core" schematic "schematic cells, extracted core where used"} $netlist]
+        }
     }
 }
 
