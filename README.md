@@ -159,27 +159,34 @@ list (design notes, Crossed corners).
 
 ### Simulation cost
 
-CPU seconds of each ngspice run in the same CI run, from `rusage time` ("Total analysis time"),
-as `make cpu` lists them run by run. psrr and loop give Vin 0.75 / 0.95 V; the model bench gives
-its six runs a corner (nominal and five samples) together.
+CPU seconds of each run in the same CI run, as `make cpu` lists them: ngspice's "Total analysis
+time" for decks, and for the command benches (model, rtl) the CPU time of the command and all it
+ran, which it prints itself. psrr and loop give Vin 0.75 / 0.95 V.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| vco | 269 | 344 | 282 |
-| psrr | 77 / 197 | 73 / 155 | 106 / 189 |
-| loop | 32 / 69 | 25 / 47 | 33 / 70 |
-| startup | 64 | 60 | 70 |
-| latch | 59 | 52 | 48 |
-| whole | 703 | 626 | 989 |
-| model, six runs | 550 | 803 | 777 |
-| latch fault (latch bench, patched copy) | 50 | 54 | 48 |
-| vco of jiaro_core.toml | 297 | 386 | 316 |
+| vco | 718 | 990 | 802 |
+| psrr | 144 / 455 | 136 / 294 | 202 / 579 |
+| loop | 56 / 178 | 45 / 158 | 119 / 240 |
+| startup | 225 | 207 | 222 |
+| latch | 123 | 108 | 97 |
+| whole | 1889 | 1763 | 2337 |
+| model, nominal / five samples together | 318 / 1239 | 411 / 1628 | 353 / 1386 |
+| rtl (no corners) | 158 | | |
+| latch fault (latch bench, patched copy) | 106 | 115 | 91 |
+| divider fault (model bench, patched copy) | 331 | 413 | 371 |
+| LMS sign fault (rtl bench, patched copy) | 165 | | |
+| vco of jiaro_core.toml | 582 | 759 | 629 |
 
-The total is 7,916 CPU seconds (132 minutes) over 48 runs, and `.ci/run` took 29 minutes on
-this eight-core machine, against a budget of 150 CPU-minutes and 30 minutes. On a two-core
-machine the same simulations need about 66 minutes. An earlier clean-clone run of the same
-benches, with identical figures, took 104 CPU-minutes and 23 minutes, so the machine's load moves
-these times by a quarter.
+The total is 21,143 CPU seconds (352 minutes) over 53 runs: 19,173 for jiaro.toml and 1,970 for
+jiaro_core.toml. `.ci/run` took 77 minutes on this eight-core machine (315 CPU-minutes of user
+time in all). Both miss the budget of 180 CPU-minutes and 30 minutes. The machine was loaded
+beyond CI's own eight simulations during the run (load average about 10, with a stock-flow run
+and the model sweeps beside it), and every run of an unchanged bench took about 2.5 times its
+CPU time in the previous landing's CI run (vco at tt 718 s against 269 s, whole at fast 2,337 s
+against 989 s). How much of the miss is load is not measured. The model bench costs 1.1 to 1.4
+times its previous transistor-only run, the rtl bench about 160 s, and the divider fault adds
+three model runs.
 
 ## Use
 
