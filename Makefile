@@ -88,12 +88,13 @@ build/crossed/%.out: crossed-force
 
 crossed-force:
 
-# The engine through the kit's stock OpenROAD flow on one core, outside CI: one run of the
-# 13,500-cell engine takes over an hour, most of it in detailed routing.
+# The engine through the kit's stock OpenROAD flow, outside CI: one run of the 13,500-cell engine
+# takes over an hour of one core, most of it in pin access and detailed routing.
+FLOW_CORES ?= 1
 .PHONY: flow
 flow:
 	rm -rf build/flow-run && mkdir -p build/flow-run
-	SIGNOFF_DIR=$(CURDIR)/build/flow-run tclsh scripts/flow.tcl >build/flow-run/flow.out 2>&1; \
+	SIGNOFF_DIR=$(CURDIR)/build/flow-run FLOW_CORES=$(FLOW_CORES) tclsh scripts/flow.tcl >build/flow-run/flow.out 2>&1; \
 		status=$$?; cat build/flow-run/flow.out; exit $$status
 
 # datasheet plots, committed: from the last signoff run of signoff/jiaro.toml and the model sweeps

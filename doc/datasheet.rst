@@ -121,7 +121,10 @@ is the count at vcm whatever the input does, and both channels subtract it until
 slip. origin_valid rises about 206 us after reset. The weights start from zero.
 
 With cal_enable high the engine corrects both channels with y = D - w2 D^2 - w3 D^3 - w4 D^4 and
-steps the weights once a word on e = 2 (1 + g) y_half - y_main - w0. Updates run only while the
+steps the weights once a word on e = 2 (1 + g) y_half - y_main - w0. For the first 32,768
+updates after cal_enable rises or the origin is taken again every step is 8 times larger, so the
+weights converge quickly, and the steps then fall back to w0 2^-7, g 2^-15, w2 2^-14, w3 2^-13 and
+w4 2^-10, which keeps the weights' jitter out of the output. Updates run only while the
 variance of the main channel over 1024 words is above -10 dBFS, so a quiet or small input leaves
 good weights alone, and g is bounded at 1/32. A user who wants foreground calibration holds
 cal_enable low once the weights have settled. The weights in the plan's units (D in LSB of the
@@ -219,4 +222,3 @@ Limits of this release
 - The engine does not yet meet 3.125 ns at the slow corner in the stock flow.
 - At 105 C with vdd at 1.08 V and Vin at 0.95 V the pass device leaves saturation (crossed
   corners, outside the specification's corners).
-- A second count slip before reset is not seen, because the slip flags are sticky.

@@ -134,7 +134,7 @@ Latch
 
 StrongARM too slow at slow
    The single-stack PMOS-input StrongARM took 0.81 ns at best to resolve 1 mV at slow, against
-   0.6 ns. At ss, 1.08 V and -40 C, Vtn + |Vtp| is about 1.12 V, above the supply, so the
+   0.6 ns. At ss, 1.08 V and -40 C, Vtn + \|Vtp\| is about 1.12 V, above the supply, so the
    cross-coupled pair barely regenerates. Wider or longer regenerating devices did not help. We
    moved to a double-tail latch: the PMOS input stage has its own clocked tail, and the latch
    stage has an NMOS tail and is released by the input stage's outputs. It resolves 1 mV in
@@ -302,41 +302,177 @@ One-cycle multiplier missed the clock by 4.6 ns
    update two words back and w3 from three words back, which the numpy reference models exactly.
 
 Timing at 3.125 ns not closed
-   Three stock-flow runs are recorded. The one-cycle multiplier missed by 4.6 ns. With the
-   pipelined multiplier the routed engine missed by 1.59 ns (614 failing endpoints), worst in
-   the front end's sinc2, whose combs chain two 16-bit subtractions in one clock, and the
-   latch-word inputs missed by 1.13 ns after the clock tree. The last RTL, with four engine adders
-   split, has no complete routed run: its estimate before placement is -1.06 ns in the sinc2 and
-   -0.56 ns in the LMS. The engine is 13,516 cells with 1,978 flip-flops against the 6,000 cells
-   planned, and one stock-flow run of it takes over an hour of one core, most of it in detailed
-   routing (the front end alone took 11 CPU-minutes). ``make flow`` runs it outside CI, and the
-   flow rows stand in ``signoff/pending``.
+   Five stock-flow runs are recorded. The one-cycle multiplier missed by 4.6 ns. With the
+   pipelined multiplier the routed engine missed by 1.59 ns (614 failing endpoints), worst in the
+   front end's sinc2, whose combs chain two 16-bit subtractions in one clock, and the latch-word
+   inputs missed by 1.13 ns after the clock tree. The engine of the first landing of this issue
+   (15,393 cells after repair) routed with no violation and missed by 0.97 ns at the slow corner,
+   worst in the LMS level window, with hold met by 0.096 ns at fast. The mended engine of the
+   next landing (15,761 cells, ``make flow FLOW_CORES=6``) also routed clean, with hold met by
+   0.096 ns, and missed by 1.25 ns at slow, worst in the sinc2 comb again and then from
+   cal_enable into the step schedule's 16-bit counter. Its total negative slack is -109 ns, and
+   748 endpoints still failed after the repair before routing, so the miss is spread over the
+   LMS, not one path. Timing closure needs a smaller back end, which can run at the word rate
+   (16 clocks a word) rather than through a 16-slot schedule at 320 MHz. The engine has about
+   2,000 flip-flops and 15,800 cells after repair, where the plan counted 6,000 cells.
+
+Stock-flow cost
+   One run of the engine takes about 95 CPU-minutes of this machine (5,675 s with six threads,
+   28 minutes of wall time, and 5,641 s on one core before), most of it in pin access (about 8
+   minutes, once for global and once for detailed routing) and detailed routing (66 of the
+   95 minutes). Two floorplans at 45 and 55 % utilisation instead of 30 % were slower in global
+   routing (868 and 915 CPU seconds against 661) and in the first detailed-routing pass, and
+   were stopped there. The platform's own tracks leave 8,750 pins off the cells' grid for pin
+   access against 485 with ours. A flow run that long does not fit CI's budget, so ``make flow``
+   runs it outside CI and the flow rows stand in ``signoff/pending`` with the figures of the
+   last run.
 
 The origin's first word came out uncorrected
    The word that raised origin_valid left the origin block without the origin subtracted, 4,232
    LSB off in a numpy run, which spread over every bin and read the model's uncalibrated floor
-   about 26 dB high. The model harness skips 16 words after reset, after the origin, until the
-   engine is mended.
+   about 26 dB high. That word's own origin is ready six clocks after it, so both channels are
+   now centred seven to nine clocks after their word, and the word that completes the average
+   leaves with the new origin. dout now follows its word by 26 clocks instead of 20. The LMS
+   delivers a dout 17 clocks after its sample, so the dout of the word before would still have
+   been read with origin_valid high, and origin_valid now rises with the first word after the
+   average. The engine bench checks that the first dout read with origin_valid high is the main
+   word less the alignment and the origin, and the model harness no longer skips any words.
 
 Settling misses its row
-   THD of the weights applied to the noise-free curve converges to about -68 dB at tt, set by the
-   weights' jitter, and its 2^16-word average still drifts by 0.25 to 0.5 dB, so the last read
-   outside 1 dB of the final mean falls late. Three step sets were run on the model at tt with the
-   same channel parameters and seed (the model harness rebuilt with each set, on the parameter
-   file of a tt nominal model bench run, noise seed 0): the design's (w0 2^-6, g 2^-15,
-   w2 2^-10, w3 2^-12, w4 2^-9) settled in 364,032 words with SNDR 62.2 dB, all steps halved in
-   386,816 words (SNDR 64.2 dB), and all doubled in 292,608 words (SNDR 59.8 dB). The row asks
-   for 262,144. Larger steps converge sooner but raise the floor, and the row's window stays
-   noisy. A step schedule (large steps first, then small) is the next thing to try.
+   THD of the weights applied to the noise-free curve converges within about 40,000 words at tt.
+   With the original steps (w0 2^-6, g 2^-15, w2 2^-10, w3 2^-12, w4 2^-9) it then jitters
+   about -68 dB, almost all of it from w2 alone, while the mean weights of the last 2^17 words
+   give -81 dB. Each read's THD therefore scatters like the square of one noisy weight, and a
+   2^16-word window holds only 256 reads, so the window average wanders by up to 2 dB and the
+   last read outside 1 dB of the final mean can fall late. The row asks for 262,144 words.
+
+   We tried a step schedule. Every step is 2^BOOST larger for the first 32,768 updated words
+   after cal_enable rises or the origin is taken again, and the steps after it can be smaller
+   than the original ones. One 16-bit counter picks one of two shift amounts. Smaller steps
+   after the boost do lower the jitter, and SNDR rises by about 4 dB, but they also slow the
+   jitter down, so the window average wanders further and settling gets worse, not better. The
+   engine now boosts by 8 and then runs w0 2^-7, g 2^-15, w2 2^-14, w3 2^-13 and w4 2^-10, for
+   the SNDR at fast (see the next note), and settling misses at every seed. The original steps
+   settle in time at five of six seeds at tt but not at seed 0, which the model bench uses.
+   Both step sets are parameters of jiaro_lms.sv and of the reference.
+
+   Each schedule below ran in the model harness on the parameter file of a nominal model bench
+   run at the corner named, with noise seed 0 as the model bench uses. The model bench itself
+   (signoff, nominal sample) reproduced the harness's tt and slow figures exactly for the 4x row
+   with w2 at 2^-11, and gave the last row's figures. The first three rows were run before the origin was mended,
+   when the harness skipped 16 words. A g step of 2^-16 is beyond its register, so g stopped
+   after the boost in the two rows with it.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Steps after the boost (w0, g, w2, w3, w4)
+        - Boost
+        - settle_samples (tt, slow, fast)
+        - sndr_db
+        - thd_gain_db
+      * - 2^-6, 2^-15, 2^-10, 2^-12, 2^-9
+        - none
+        - 364,032
+        - 62.2
+        - not recorded
+      * - all halved
+        - none
+        - 386,816
+        - 64.2
+        - not recorded
+      * - all doubled
+        - none
+        - 292,608
+        - 59.8
+        - not recorded
+      * - 2^-6, 2^-15, 2^-10, 2^-12, 2^-9
+        - none
+        - 340,480
+        - 62.22
+        - 43.93
+      * - 2^-6, 2^-15, 2^-10, 2^-12, 2^-9
+        - 2x
+        - 339,968, 302,848, 305,152
+        - 62.21, 64.77, 60.06
+        - 43.80, 46.54, 27.12
+      * - 2^-6, 2^-15, 2^-10, 2^-12, 2^-9
+        - 4x, 16,384 words
+        - 339,456
+        - 62.22
+        - 43.93
+      * - 2^-6, 2^-13, 2^-10, 2^-12, 2^-9
+        - 2x
+        - 59,392, 176,640, 156,928
+        - 62.04, 64.60, 59.87
+        - 40.22, 44.42, 25.31
+      * - 2^-6, 2^-14, 2^-10, 2^-12, 2^-9
+        - 2x
+        - 338,944, not run, 303,104
+        - 62.17, not run, 59.98
+        - 43.12, not run, 26.55
+      * - 2^-7, 2^-13, 2^-11, 2^-13, 2^-10
+        - 2x
+        - 341,504
+        - 63.94
+        - 40.67
+      * - 2^-7, 2^-16, 2^-11, 2^-13, 2^-10
+        - 2x
+        - 378,112
+        - 64.14
+        - 43.44
+      * - 2^-7, 2^-16, 2^-11, 2^-13, 2^-10
+        - 4x
+        - 55,296
+        - 63.43
+        - 34.48
+      * - 2^-7, 2^-15, 2^-11, 2^-13, 2^-10
+        - 2x
+        - 387,328
+        - 64.18
+        - 46.87
+      * - 2^-7, 2^-15, 2^-11, 2^-13, 2^-10
+        - 4x
+        - 387,328, 351,488, 386,560
+        - 64.17, 65.84, 62.06
+        - 46.96, 43.84, 28.03
+      * - 2^-7, 2^-15, 2^-12, 2^-13, 2^-10
+        - 4x
+        - 387,584
+        - 65.42
+        - 47.01
+      * - 2^-7, 2^-15, 2^-13, 2^-13, 2^-10
+        - 4x
+        - 387,584, 170,752, 387,840
+        - 66.18, 67.30, 64.36
+        - 47.52, 44.33, 27.43
+      * - 2^-7, 2^-15, 2^-14, 2^-13, 2^-10 (the design)
+        - 8x
+        - 387,840, 290,816, 387,840
+        - 66.56, 67.80, 64.78
+        - 47.51, 45.74, 28.14
+
+   The boost lasts 32,768 words unless the table says otherwise. The 55,296 words come from a g
+   held at the boost's last value, which left -71.6 dB of THD after calibration. At seed 0
+   the faster g also settles, but it brings SNDR at fast below the nominal 60.05 dB.
+
+   Settling depends on the noise seed as much as on the steps. At tt with seeds 1 to 5 the
+   original steps settle in 38,400, 39,168, 246,784, 37,888 and 39,936 words, and the design's
+   schedule in 360,192, never, 416,768, 335,104 and 342,272 words. With 2x boost and the
+   original steps seeds 1 to 3 give 47,104, 53,504 and 259,840, and with g at 2^-13 they give
+   51,712, 55,808 and 277,248. A criterion that reads the jitter of one weight through 256 reads
+   stays this noisy whatever the steps, and smaller steps only make it worse.
 
 SNDR at fast with mismatch
-   At fast the nominal run gives 60.05 dB, noise-limited (26 uV of buffer noise, ring and
-   quantization noise, and the weights' jitter), and the five mismatch samples give 57.9 to
-   59.8 dB, because their channels' shapes differ by 0.011 to 0.043 % of span and one polynomial
-   leaves up to -66 dB of distortion in the main channel. On the same five samples, halved steps
-   gave 38.7 to 59.7 dB (they do not converge within the run at fast) and doubled steps 55.0 to
-   57.3 dB. The remedy lies in the circuit (buffer noise at fast, ring matching), not in the
-   steps. The row stands in ``signoff/pending``.
+   With the original steps the nominal run at fast gave 60.05 dB and the five mismatch samples
+   57.9 to 59.8 dB. Their channels' shapes differ by 0.011 to 0.043 % of span, and one
+   polynomial leaves up to -66 dB of distortion in the main channel. On the same samples halved
+   steps gave 38.7 to 59.7 dB, because they do not converge within the run at fast, and doubled
+   steps 55.0 to 57.3 dB. Most of the loss was w2's jitter. With the step schedule of the note
+   above the nominal run gives 64.78 dB, and the model harness on the parameter files of the
+   five samples (noise seeds 1 to 5, as the model bench sets them) gives 63.1 to 64.5 dB, with
+   THD gains of 19.8 to 33.2 dB. The samples have not yet been run through the model bench
+   with the schedule, so the row still stands in ``signoff/pending``.
 
 Off-centre tones calibrate slowly
    With the tone on one side of vcm the split error hardly tells g, w2, w3 and w4 apart, and the
@@ -344,8 +480,13 @@ Off-centre tones calibrate slowly
    improvement and bounded weights, not the centred tone's figure.
 
 A second slip is not seen
-   The front end's slip flags are sticky, so the origin is taken again on the first slip of a
-   channel only. A second slip before reset leaves the origin one turn off.
+   The front end's slip flags are sticky, so the origin was taken again on the first slip of a
+   channel only, and a second slip before reset left the origin one turn off. Each count tracker
+   now also raises slipped for one clock on every step it judges a slip, and the origin block
+   restarts on that. The sticky flags and the engine's slip port are unchanged. The engine
+   bench's count_jump case makes a second jump before reset and checks that the origin is taken
+   again over 4,116 words with the main channel one more turn away. The bench built on the
+   former RTL fails this check and the first-word check above, and no other (53 passed).
 
 Channel model
 -------------

@@ -143,9 +143,8 @@ module jiaro_model_tb;
             $fatal(1, "%0d of %0d latch words decode to another phase", mismatches, clocks);
     endtask
 
-    // Tone through both channels and the engine. Words are counted from the 16th word with a
-    // valid origin, because the word that raises origin_valid still leaves the engine without
-    // the origin taken off; cal_enable rises at word start_calibration, and from there the weights are read
+    // Tone through both channels and the engine. Words are counted from the first word with a
+    // valid origin; cal_enable rises at word start_calibration, and from there the weights are read
     // every interval words, one select a clock. From word switch_word on the tone takes
     // amplitude_final, which shows calibrated weights at another level.
     task automatic tone(input real vcm, input real amplitude, input int bin, input int words,
@@ -153,13 +152,12 @@ module jiaro_model_tb;
                         input int switch_word, input real amplitude_final);
         real    omega;
         longint clock, limit;
-        int     word, read_step, skipped;
+        int     word, read_step;
         logic signed [31:0] values [6];
         omega     = 2.0 * PI * real'(bin) / (65536.0 * 16.0);
         limit     = 64'd1 << 22;
         word      = -1;
         read_step = -1;
-        skipped   = 0;
         rst_n     = 1'b0;
         for (clock = 0; word < words; clock++) begin
             if (clock == 8)
@@ -182,9 +180,7 @@ module jiaro_model_tb;
             cycle();
             if (clock > limit && word < 0)
                 $fatal(1, "no valid origin after %0d clocks", clock);
-            if (dout_valid && word < 0 && origin_valid && skipped < 16)
-                skipped++;
-            else if (dout_valid && (word >= 0 || origin_valid)) begin
+            if (dout_valid && (word >= 0 || origin_valid)) begin
                 if (read_step >= 0)
                     $fatal(1, "a weight read ran into word %0d", word + 1);
                 if (slip)

@@ -3,14 +3,15 @@
 // count from the previous one and keep the smallest residue-consistent step.
 // The count therefore equals the true count minus a fixed multiple of 30.
 // A step larger than 12 means the tracker has probably wrapped by 30, which
-// sets the sticky slip flag.
+// sets the sticky slip flag and raises slipped for that clock.
 module jiaro_count (
     input  logic              clk,
     input  logic              rst_n,
     input  logic [4:0]        phase,
     input  logic              phase_valid,
     output logic signed [7:0] count,
-    output logic              slip
+    output logic              slip,
+    output logic              slipped
 );
 
     localparam int SLIP_LIMIT = 12;
@@ -31,6 +32,7 @@ module jiaro_count (
     logic signed [8:0] count_sum;
     logic              large_step;
     logic              overflow;
+    logic              slipping;
 
     // phase advance modulo 30
     always_comb begin
@@ -59,6 +61,10 @@ module jiaro_count (
     assign large_step = (delta > SLIP_LIMIT) || (delta < -SLIP_LIMIT);
     assign overflow   = count_sum[8] != count_sum[7];
 
+    // An overflow is only possible after undetected wraps, so it is reported
+    // as a slip as well.
+    assign slipping   = (delta_checked && large_step) || overflow;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase_last         <= '0;
@@ -71,6 +77,7 @@ module jiaro_count (
             delta_checked      <= 1'b0;
             count              <= '0;
             slip               <= 1'b0;
+            slipped            <= 1'b0;
         end else begin
             phase_last       <= phase;
             phase_last_valid <= phase_valid;
@@ -86,10 +93,9 @@ module jiaro_count (
             delta         <= advance_valid ? step : '0;
             delta_checked <= advance_valid && advance_last_valid;
 
-            // An overflow is only possible after undetected wraps, so it is
-            // reported as a slip as well.
-            count <= count_sum[7:0];
-            if ((delta_checked && large_step) || overflow)
+            count   <= count_sum[7:0];
+            slipped <= slipping;
+            if (slipping)
                 slip <= 1'b1;
         end
     end

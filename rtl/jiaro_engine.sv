@@ -22,6 +22,7 @@ module jiaro_engine (
 
     logic signed [7:0]  count_main, count_half;
     logic               slip_main, slip_half;
+    logic               slipped_main, slipped_half;
     logic signed [15:0] word_main, word_half;
     logic               word_valid;
 
@@ -42,17 +43,19 @@ module jiaro_engine (
     assign reset_n = reset_sync[1];
 
     jiaro_frontend frontend (
-        .clk        (clk),
-        .rst_n      (reset_n),
-        .q_main     (q_main),
-        .q_half     (q_half),
-        .count_main (count_main),
-        .count_half (count_half),
-        .slip_main  (slip_main),
-        .slip_half  (slip_half),
-        .word_main  (word_main),
-        .word_half  (word_half),
-        .word_valid (word_valid)
+        .clk          (clk),
+        .rst_n        (reset_n),
+        .q_main       (q_main),
+        .q_half       (q_half),
+        .count_main   (count_main),
+        .count_half   (count_half),
+        .slip_main    (slip_main),
+        .slip_half    (slip_half),
+        .slipped_main (slipped_main),
+        .slipped_half (slipped_half),
+        .word_main    (word_main),
+        .word_half    (word_half),
+        .word_valid   (word_valid)
     );
 
     jiaro_origin origin_block (
@@ -61,8 +64,8 @@ module jiaro_engine (
         .word_main      (word_main),
         .word_half      (word_half),
         .word_valid     (word_valid),
-        .slip_main      (slip_main),
-        .slip_half      (slip_half),
+        .slipped_main   (slipped_main),
+        .slipped_half   (slipped_half),
         .sample_main    (sample_main),
         .sample_half    (sample_half),
         .sample_valid   (sample_valid),

@@ -12,6 +12,8 @@ module jiaro_frontend (
     output logic signed [7:0]  count_half,
     output logic               slip_main,
     output logic               slip_half,
+    output logic               slipped_main,
+    output logic               slipped_half,
     output logic signed [15:0] word_main,
     output logic signed [15:0] word_half,
     output logic               word_valid
@@ -71,7 +73,8 @@ module jiaro_frontend (
         .phase       (phase_main),
         .phase_valid (fill[2]),
         .count       (count_main),
-        .slip        (slip_main)
+        .slip        (slip_main),
+        .slipped     (slipped_main)
     );
 
     jiaro_count track_half (
@@ -80,7 +83,8 @@ module jiaro_frontend (
         .phase       (phase_half),
         .phase_valid (fill[2]),
         .count       (count_half),
-        .slip        (slip_half)
+        .slip        (slip_half),
+        .slipped     (slipped_half)
     );
 
     // decimation

@@ -3,7 +3,10 @@
 // y_main - w0 moves w0 with e and g, w2, w3, w4 against e Dm, e Dm^2, e Dm^3
 // and e Dm^4. One pipelined multiply-add does the sixteen products of each
 // word in a fixed schedule of sixteen slots, and the weights move only while
-// the windowed variance of Dm shows a large enough input.
+// the windowed variance of Dm shows a large enough input. Every step is
+// 2^BOOST larger for the first 2^BOOST_BITS updates after cal_enable rises or
+// the origin is taken again, which converges quickly, and the steps then fall
+// back to keep the weights' jitter low.
 //
 // D spans about +-4,850 LSB at full scale, so we take it two bits up into Q15
 // (u = D / 8192, with D limited to +-8,191 LSB) and form the powers of u in
@@ -18,16 +21,17 @@
 // error uses g and w0 after the update from the word before. Wide sums outside
 // the multiplier are split over two or three clocks to meet the 320 MHz clock.
 module jiaro_lms #(
-    // LMS steps as powers of two, each at most 15. w0 and g only reach the
-    // error, so they run fast. w2 runs faster than w4 so that w2, not w4,
-    // takes up the second harmonic, which w4 would overshoot and then unwind
-    // slowly. w3 and w4 are as fast as the converged curve's jitter allows
-    // (about -68 dB of THD with 2.5 LSB of noise a word).
-    parameter int STEP_W0 = 6,
+    // LMS steps as powers of two after the boost, each at most 15 and at
+    // least BOOST. w0 and g only reach the error, so they run fast. w2 runs
+    // slowest, because its jitter sets most of the THD left after
+    // calibration and of the noise in dout, and the boost converges it.
+    parameter int STEP_W0 = 7,
     parameter int STEP_G  = 15,
-    parameter int STEP_W2 = 10,
-    parameter int STEP_W3 = 12,
-    parameter int STEP_W4 = 9
+    parameter int STEP_W2 = 14,
+    parameter int STEP_W3 = 13,
+    parameter int STEP_W4 = 10,
+    parameter int BOOST      = 3,
+    parameter int BOOST_BITS = 15
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -62,6 +66,9 @@ module jiaro_lms #(
     logic [15:0]        in_slot;
     logic               started;
     logic               updating_late;
+    logic               cal_enable_last;
+    logic [BOOST_BITS:0] boost_words, boost_start;
+    logic               boosted, boosted_late;
 
     logic signed [15:0] u_main, u_half;
     logic signed [15:0] u2_main, negative_u2_main, negative_u2_half, u3_main, u4_main;
@@ -93,7 +100,8 @@ module jiaro_lms #(
 
     logic signed [31:0] w0_step;
 
-    assign w0_step = 32'(error) <<< (16 - STEP_W0);
+    assign w0_step = boosted ? 32'(error) <<< (16 - STEP_W0 + BOOST)
+                             : 32'(error) <<< (16 - STEP_W0);
     assign u_main  = {sample_main, 2'b00};
     assign u_half  = {sample_half, 2'b00};
 
@@ -133,6 +141,12 @@ module jiaro_lms #(
             return 16'(value);
     endfunction
 
+    // A weight's addend, shifted down by its step's distance from 2^-15.
+    function automatic logic signed [35:0] step_addend(input logic signed [31:0] value,
+                                                       input int step, input logic boost);
+        return boost ? 36'(value >>> (15 - step + BOOST)) : 36'(value >>> (15 - step));
+    endfunction
+
     // operand schedule
     always_comb begin
         case (slot)
@@ -146,14 +160,14 @@ module jiaro_lms #(
             4'd6:    begin a_operand = u_main;     b_operand = sum3_main;               addend = weight_addend(w2); end
             4'd7:    begin a_operand = u2_main;    b_operand = 20'(u_main);             addend = ROUND_Q15; end
             4'd8:    begin a_operand = u2_main;    b_operand = 20'(u2_main);            addend = ROUND_Q15; end
-            4'd9:    begin a_operand = error;      b_operand = 20'(regressor4);         addend = 36'(w4 >>> (15 - STEP_W4)); end
+            4'd9:    begin a_operand = error;      b_operand = 20'(regressor4);         addend = step_addend(w4, STEP_W4, boosted); end
             4'd10:   begin a_operand = negative_u2_half; b_operand = sum2_half;
                            addend = (36'(sample_half) <<< 18) | ROUND_CORRECTION; end
             4'd11:   begin a_operand = negative_u2_main; b_operand = sum2_main;
                            addend = (36'(sample_main) <<< 18) | ROUND_CORRECTION; end
-            4'd12:   begin a_operand = error;      b_operand = 20'(regressor2);         addend = 36'(w2 >>> (15 - STEP_W2)); end
-            4'd13:   begin a_operand = error;      b_operand = 20'(regressor3);         addend = 36'(w3 >>> (15 - STEP_W3)); end
-            4'd14:   begin a_operand = error;      b_operand = 20'(regressor1);         addend = 36'(g >>> (15 - STEP_G)); end
+            4'd12:   begin a_operand = error;      b_operand = 20'(regressor2);         addend = step_addend(w2, STEP_W2, boosted); end
+            4'd13:   begin a_operand = error;      b_operand = 20'(regressor3);         addend = step_addend(w3, STEP_W3, boosted); end
+            4'd14:   begin a_operand = error;      b_operand = 20'(regressor1);         addend = step_addend(g, STEP_G, boosted); end
             default: begin a_operand = level_mean; b_operand = 20'(level_mean);         addend = ROUND_Q15; end
         endcase
     end
@@ -173,12 +187,13 @@ module jiaro_lms #(
     );
 
     // slot counter, aligned to the samples, and a one-hot copy for the enables
-    // Slot 10 at reset puts the first sample at slot 0 with the front end's
-    // fixed latency, so the first word is processed like every later one.
+    // Slot 4 at reset puts the first sample at slot 0 with the front end's
+    // and the origin's fixed latency, so the first word is processed like
+    // every later one.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            slot    <= 4'd10;
-            in_slot <= 16'(1) << 10;
+            slot    <= 4'd4;
+            in_slot <= 16'(1) << 4;
             started <= 1'b0;
             y_valid <= 1'b0;
         end else begin
@@ -217,6 +232,10 @@ module jiaro_lms #(
             regressor4       <= '0;
             updating         <= 1'b0;
             updating_late    <= 1'b0;
+            cal_enable_last  <= 1'b0;
+            boost_words      <= '0;
+            boosted          <= 1'b0;
+            boosted_late     <= 1'b0;
         end else begin
             // 2 y_half - y_main for the error, in two halves
             if (in_slot[0])
@@ -259,9 +278,18 @@ module jiaro_lms #(
                 regressor4    <= -u4_main;
                 updating      <= cal_enable && sample_settled && level_ok;
                 updating_late <= updating;
+
+                // boost count
+                cal_enable_last <= cal_enable;
+                boosted         <= !boost_start[BOOST_BITS];
+                boosted_late    <= boosted;
+                boost_words     <= boost_start + (BOOST_BITS + 1)'(cal_enable && sample_settled
+                                   && level_ok && !boost_start[BOOST_BITS]);
             end
         end
     end
+
+    assign boost_start = (!sample_settled || (cal_enable && !cal_enable_last)) ? '0 : boost_words;
 
     function automatic logic signed [31:0] limit_w0(input logic signed [10:0] high,
                                                     input logic [21:0] low);
@@ -285,15 +313,19 @@ module jiaro_lms #(
             w4 <= '0;
         end else begin
             if (in_slot[0] && updating_late)
-                w2 <= stepped(product, w2, STEP_W2, 32);
+                w2 <= boosted_late ? stepped(product, w2, STEP_W2 - BOOST, 32)
+                                   : stepped(product, w2, STEP_W2, 32);
             if (in_slot[1] && updating_late)
-                w3 <= stepped(product, w3, STEP_W3, 32);
+                w3 <= boosted_late ? stepped(product, w3, STEP_W3 - BOOST, 32)
+                                   : stepped(product, w3, STEP_W3, 32);
             if (in_slot[2] && updating_late)
-                g <= stepped(product, g, STEP_G, G_BITS);
+                g <= boosted_late ? stepped(product, g, STEP_G - BOOST, G_BITS)
+                                  : stepped(product, g, STEP_G, G_BITS);
             if (in_slot[12] && updating)
                 w0 <= limit_w0(w0_high, {w0_middle[10:0], w0_low[10:0]});
             if (in_slot[13] && updating)
-                w4 <= stepped(product, w4, STEP_W4, 32);
+                w4 <= boosted ? stepped(product, w4, STEP_W4 - BOOST, 32)
+                              : stepped(product, w4, STEP_W4, 32);
         end
     end
 

@@ -1,17 +1,17 @@
-// Fixed origin for both channels. After reset, and again whenever either
-// front end raises its slip flag, we skip four words, round the mean
-// main-minus-half difference of the next 16 to whole ring turns (7680 LSB) and
-// take those turns out of the main channel. We then average 2 D_half - D_main
-// over 4096 words, which gives the count at vcm whatever the input, and both
-// channels subtract it until the next acquisition.
+// Fixed origin for both channels. After reset, and again on every slip of
+// either front end, we skip four words, round the mean main-minus-half
+// difference of the next 16 to whole ring turns (7680 LSB) and take those
+// turns out of the main channel. We then average 2 D_half - D_main over 4096
+// words, which gives the count at vcm whatever the input, and both channels
+// subtract it until the next acquisition.
 module jiaro_origin (
     input  logic               clk,
     input  logic               rst_n,
     input  logic signed [15:0] word_main,
     input  logic signed [15:0] word_half,
     input  logic               word_valid,
-    input  logic               slip_main,
-    input  logic               slip_half,
+    input  logic               slipped_main,
+    input  logic               slipped_half,
     output logic signed [13:0] sample_main,
     output logic signed [13:0] sample_half,
     output logic               sample_valid,
@@ -35,11 +35,11 @@ module jiaro_origin (
 
     state_t                 state;
     logic [ORIGIN_BITS-1:0] words;
-    logic                   slip_main_seen, slip_half_seen;
     logic                   restart_pending, restart;
 
     // word flags, one stage per clock
-    logic [2:0] in_flight, settled, averaging, average_first;
+    logic [8:0] in_flight;
+    logic [2:0] averaging, average_first;
     logic [1:0] aligning, align_first;
     logic [6:0] align_last;
     logic [5:0] average_last;
@@ -103,21 +103,18 @@ module jiaro_origin (
         return result;
     endfunction
 
-    // Acquisition steps once a word. A slip flag that rises between words, or
-    // in a word's own clock, restarts it with the next word, which is the
-    // first one skipped. Words already in the pipeline finish as they began.
-    assign restart = restart_pending || (slip_main && !slip_main_seen)
-                   || (slip_half && !slip_half_seen);
+    // Acquisition steps once a word. A slip between words, or in a word's own
+    // clock, restarts it with the next word, which is the first one skipped.
+    // Words already in the pipeline finish as they began.
+    assign restart = restart_pending || slipped_main || slipped_half;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            slip_main_seen   <= 1'b0;
-            slip_half_seen   <= 1'b0;
             restart_pending  <= 1'b0;
             state            <= SETTLE;
             words            <= '0;
+            origin_valid     <= 1'b0;
             in_flight[0]     <= 1'b0;
-            settled[0]       <= 1'b0;
             aligning[0]      <= 1'b0;
             align_first[0]   <= 1'b0;
             align_last[0]    <= 1'b0;
@@ -125,18 +122,21 @@ module jiaro_origin (
             average_first[0] <= 1'b0;
             average_last[0]  <= 1'b0;
         end else begin
-            slip_main_seen   <= slip_main;
-            slip_half_seen   <= slip_half;
             restart_pending  <= restart && !word_valid;
 
             in_flight[0]     <= word_valid;
-            settled[0]       <= word_valid && !restart && state == RUN;
             aligning[0]      <= word_valid && !restart && state == ALIGN;
             align_first[0]   <= word_valid && !restart && state == ALIGN && words == '0;
             align_last[0]    <= word_valid && !restart && state == ALIGN && words == ALIGN_LAST;
             averaging[0]     <= word_valid && !restart && state == AVERAGE;
             average_first[0] <= word_valid && !restart && state == AVERAGE && words == '0;
             average_last[0]  <= word_valid && !restart && state == AVERAGE && &words;
+
+            // The LMS delivers a word's dout 17 clocks after its sample, so
+            // the flag rises with the first word after the average, not with
+            // the origin, to keep it low for every dout without the origin.
+            if (word_valid)
+                origin_valid <= !restart && state == RUN;
 
             // A restarting word is the first of the four skipped.
             if (word_valid && restart) begin
@@ -167,8 +167,7 @@ module jiaro_origin (
     // pipeline
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            in_flight[2:1]     <= '0;
-            settled[2:1]       <= '0;
+            in_flight[8:1]     <= '0;
             averaging[2:1]     <= '0;
             average_first[2:1] <= '0;
             aligning[1]        <= 1'b0;
@@ -197,14 +196,12 @@ module jiaro_origin (
             turns              <= '0;
             align              <= '0;
             origin             <= '0;
-            origin_valid       <= 1'b0;
             sample_main        <= '0;
             sample_half        <= '0;
             sample_valid       <= 1'b0;
             sample_settled     <= 1'b0;
         end else begin
-            in_flight[2:1]     <= in_flight[1:0];
-            settled[2:1]       <= settled[1:0];
+            in_flight[8:1]     <= in_flight[7:0];
             averaging[2:1]     <= averaging[1:0];
             average_first[2:1] <= average_first[1:0];
             aligning[1]        <= aligning[0];
@@ -214,47 +211,34 @@ module jiaro_origin (
 
             // Wide differences take two clocks, low half first. The front
             // end holds its words for 16 clocks, so the high halves read them
-            // a clock late.
+            // a clock late. Centring waits for the origin of the word that
+            // completes the average, six clocks on, so that this word already
+            // leaves with its origin taken off.
 
             // clock of the word
             if (word_valid) begin
                 main_aligned   <= 18'(word_main) - 18'(align);
                 half_held      <= word_half;
                 difference_low <= {1'b0, word_main[7:0]} - {1'b0, word_half[7:0]};
-                if (restart)
-                    origin_valid <= 1'b0;
             end
 
             // one clock on
             if (in_flight[0]) begin
-                difference       <= {9'(word_main >>> 8) - 9'(word_half >>> 8)
-                                     - 9'(difference_low[8]), difference_low[7:0]};
-                centred_main_low <= {1'b0, main_aligned[9:0]} - {1'b0, origin[9:0]};
-                centred_half_low <= {1'b0, half_held[9:0]} - {1'b0, origin[9:0]};
-                split_low        <= {1'b0, half_held[8:0], 1'b0} - {1'b0, main_aligned[9:0]};
+                difference <= {9'(word_main >>> 8) - 9'(word_half >>> 8)
+                               - 9'(difference_low[8]), difference_low[7:0]};
+                split_low  <= {1'b0, half_held[8:0], 1'b0} - {1'b0, main_aligned[9:0]};
             end
 
             // two clocks on
             if (in_flight[1]) begin
-                centred_main_high <= 10'(main_aligned >>> 10) - 10'(origin >>> 10)
-                                   - 10'(centred_main_low[10]);
-                centred_half_high <= 10'(half_held >>> 10) - 10'(origin >>> 10)
-                                   - 10'(centred_half_low[10]);
-                split             <= {9'(half_held >>> 9) - 9'(main_aligned >>> 10)
-                                      - 9'(split_low[10]), split_low[9:0]};
+                split <= {9'(half_held >>> 9) - 9'(main_aligned >>> 10)
+                          - 9'(split_low[10]), split_low[9:0]};
                 if (aligning[1])
                     {align_sum, align_carry} <= compress22(align_first[1] ? '0 : align_sum,
                                                            align_first[1] ? '0 : align_carry,
                                                            22'(difference));
             end
 
-            // three clocks on: samples
-            if (in_flight[2]) begin
-                sample_main    <= limit({centred_main_high, centred_main_low[9:0]});
-                sample_half    <= limit({centred_half_high, centred_half_low[9:0]});
-                sample_settled <= settled[2];
-            end
-            sample_valid <= in_flight[2];
             if (averaging[2])
                 {origin_sum, origin_carry} <= compress32(average_first[2] ? '0 : origin_sum,
                                                          average_first[2] ? '0 : origin_carry,
@@ -278,10 +262,26 @@ module jiaro_origin (
             if (average_last[4])
                 origin_total <= {16'(origin_sum[31:16] + origin_carry[31:16] + 16'(origin_low[16])),
                                  origin_low[15:0]};
-            if (average_last[5]) begin
-                origin       <= 19'((origin_total + 32'(1 << (ORIGIN_BITS - 1))) >>> ORIGIN_BITS);
-                origin_valid <= 1'b1;
+            if (average_last[5])
+                origin <= 19'((origin_total + 32'(1 << (ORIGIN_BITS - 1))) >>> ORIGIN_BITS);
+
+            // centred samples, seven to nine clocks on
+            if (in_flight[6]) begin
+                centred_main_low <= {1'b0, main_aligned[9:0]} - {1'b0, origin[9:0]};
+                centred_half_low <= {1'b0, half_held[9:0]} - {1'b0, origin[9:0]};
             end
+            if (in_flight[7]) begin
+                centred_main_high <= 10'(main_aligned >>> 10) - 10'(origin >>> 10)
+                                   - 10'(centred_main_low[10]);
+                centred_half_high <= 10'(half_held >>> 10) - 10'(origin >>> 10)
+                                   - 10'(centred_half_low[10]);
+            end
+            if (in_flight[8]) begin
+                sample_main    <= limit({centred_main_high, centred_main_low[9:0]});
+                sample_half    <= limit({centred_half_high, centred_half_low[9:0]});
+                sample_settled <= origin_valid;
+            end
+            sample_valid <= in_flight[8];
         end
     end
 

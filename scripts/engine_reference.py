@@ -6,8 +6,12 @@ import sys
 
 import numpy as np
 
-# LMS steps of rtl/jiaro_lms.sv, as powers of two
-STEP = {"w0": 6, "g": 15, "w2": 10, "w3": 12, "w4": 9}
+# LMS steps of rtl/jiaro_lms.sv, as powers of two, and their boost: 2^BOOST
+# larger for the first 2^BOOST_BITS updates after cal_enable rises or the
+# origin is taken again
+STEP = {"w0": 7, "g": 15, "w2": 14, "w3": 13, "w4": 10}
+BOOST = 3
+BOOST_BITS = 15
 
 G_BITS = 26
 WEIGHT_BITS = 32
@@ -21,9 +25,9 @@ ORIGIN_WORDS = 4096
 
 # Clock edges from the first edge that sees rst_n high: the engine's reset
 # synchroniser and the front end's own take four, a word leaves the sinc2
-# every 16 edges, and its dout appears 20 edges after that.
+# every 16 edges, and its dout appears 26 edges after that.
 FRONT_START = 4
-DOUT_EDGE = 39
+DOUT_EDGE = 45
 
 ODD_BITS = 0b010101010101010
 
@@ -58,6 +62,16 @@ def frontend_channel(q):
     rst_n high. Returns (words, slip_edge): the sinc2 words in order, and the
     front-end edge after which the sticky slip flag is set (None if never).
     """
+    words, slip_edges = frontend_slips(q)
+    return words, slip_edges[0] if slip_edges else None
+
+
+def frontend_slips(q):
+    """Words and every slip of one channel, as frontend_channel.
+
+    Returns (words, slip_edges), with the front-end edges after which the
+    count tracker's slipped output is high, one for every step judged a slip.
+    """
     global _decode_table
     if _decode_table is None:
         _decode_table = decode(np.arange(1 << 15))
@@ -82,8 +96,7 @@ def frontend_channel(q):
     # slip judged on the step leaving each edge
     large = (np.abs(delta) > 12) & (np.arange(edges) >= 6)
     overflow = (count + delta > 127) | (count + delta < -128)
-    bad = np.flatnonzero(large | overflow)
-    slip_edge = int(bad[0]) + 1 if len(bad) else None
+    slip_edges = [int(edge) + 1 for edge in np.flatnonzero(large | overflow)]
 
     # sinc2: integrals after edge e, word m from integral2 after edge 16 m + 14
     integral1 = np.concatenate(([0], np.cumsum(count)[:-1]))
@@ -92,7 +105,7 @@ def frontend_channel(q):
     taps = integral2[16 * np.arange(words) + 14]
     comb1 = taps - np.concatenate(([0], taps[:-1]))
     comb2 = comb1 - np.concatenate(([0], comb1[:-1]))
-    return _wrap(comb2, 16), slip_edge
+    return _wrap(comb2, 16), slip_edges
 
 
 def _round_shift(value, shift):
@@ -147,13 +160,16 @@ def run_words(word_main, word_half, cal_enable, slip_before=None):
     """Origin and LMS from the front end's words on.
 
     word_main, word_half: sinc2 words; cal_enable: cal_enable as sampled for
-    each word (at its dout); slip_before[m] marks a slip flag rising after
-    word m-1's clock and up to word m's own. Returns per-word arrays: dout,
-    updating, settled, origin and origin_valid after word m's acquisition
-    step, and the raw weights w0, g, w2, w3, w4 after the update from word m.
-    The polynomial of word m uses w2 and w4 after the update from word m-2
+    each word (at its dout); slip_before[m] marks a slip after word m-1's
+    clock and up to word m's own. Returns per-word arrays: dout,
+    updating, settled, the origin after word m's acquisition step,
+    origin_valid as word m finds it (high from the first word after the
+    average, as settled), and the raw weights w0, g, w2, w3, w4 after the
+    update from word m. The polynomial of word m uses w2 and w4 after the update from word m-2
     and w3 after the one from word m-3, and its error g and w0 after the
-    update from word m-1.
+    update from word m-1. Every sample is centred on the origin after its
+    own word's step, so the word that completes the average already leaves
+    with the new origin.
     """
     words = len(word_main)
     word_main = [int(value) for value in word_main]
@@ -165,21 +181,21 @@ def run_words(word_main, word_half, cal_enable, slip_before=None):
            ("dout", "updating", "settled", "origin", "origin_valid") + WEIGHTS}
 
     state, count, align_sum, align, origin_sum, origin = "settle", 0, 0, 0, 0, 0
-    origin_valid = False
     weight = dict.fromkeys(WEIGHTS, 0)
     history = [dict(weight), dict(weight), dict(weight)]
     level_sum = power_sum = level_words = 0
     sum_final = power_final = level_mean = level_power = 0
     level_pending = level_squared = level_ok = False
     mean_square = 0
+    cal_enable_last = False
+    boost_words = 0
 
     for m in range(words):
         # origin block: the word's step, then its sample
         if slip_before[m]:
-            state, count, origin_valid = "settle", 0, False
+            state, count = "settle", 0
         settled = state == "run"
-        d_main = _limit(word_main[m] - align - origin, SAMPLE_LIMIT)
-        d_half = _limit(word_half[m] - origin, SAMPLE_LIMIT)
+        main_aligned = word_main[m] - align
         if state == "settle":
             count += 1
             if count == SETTLE_WORDS:
@@ -191,13 +207,15 @@ def run_words(word_main, word_half, cal_enable, slip_before=None):
                 align = TURN * ((align_sum + ALIGN_WORDS * TURN // 2) // (ALIGN_WORDS * TURN))
                 state, count = "average", 0
         elif state == "average":
-            origin_sum = (0 if count == 0 else origin_sum) + 2 * word_half[m] - (word_main[m] - align)
+            origin_sum = (0 if count == 0 else origin_sum) + 2 * word_half[m] - main_aligned
             count += 1
             if count == ORIGIN_WORDS:
-                origin, origin_valid = _round_shift(origin_sum, 12), True
+                origin = _round_shift(origin_sum, 12)
                 state, count = "run", 0
+        d_main = _limit(main_aligned - origin, SAMPLE_LIMIT)
+        d_half = _limit(word_half[m] - origin, SAMPLE_LIMIT)
         out["origin"][m] = origin
-        out["origin_valid"][m] = origin_valid
+        out["origin_valid"][m] = settled
         out["settled"][m] = settled
 
         # level verdict of a window closed two words back, slots 0 to 6
@@ -231,6 +249,13 @@ def run_words(word_main, word_half, cal_enable, slip_before=None):
         mean_square = _round_shift(level_mean * level_mean, 15)
         updating = cal_enable[m] and settled and level_ok
         out["updating"][m] = updating
+        if not settled or (cal_enable[m] and not cal_enable_last):
+            boost_words = 0
+        cal_enable_last = cal_enable[m]
+        boosted = boost_words < 1 << BOOST_BITS
+        if updating and boosted:
+            boost_words += 1
+        shift = BOOST if boosted else 0
         if not settled:
             level_sum = power_sum = level_words = 0
             level_pending = level_squared = level_ok = False
@@ -246,12 +271,12 @@ def run_words(word_main, word_half, cal_enable, slip_before=None):
 
         # update from this word
         if updating:
-            weight["w0"] = _saturate(weight["w0"] + (error << (16 - STEP["w0"])), WEIGHT_BITS)
+            weight["w0"] = _saturate(weight["w0"] + (error << (16 - STEP["w0"] + shift)), WEIGHT_BITS)
             for name, regressor in (("g", u_main), ("w2", u2_main), ("w3", u3_main),
                                     ("w4", u4_main)):
                 bits = G_BITS if name == "g" else WEIGHT_BITS
-                weight[name] = _saturate(weight[name] - (error * regressor << (15 - STEP[name])),
-                                         bits)
+                weight[name] = _saturate(weight[name]
+                                         - (error * regressor << (15 - STEP[name] + shift)), bits)
         history = history[1:] + [dict(weight)]
         for name in WEIGHTS:
             out[name][m] = weight[name]
@@ -272,15 +297,15 @@ def run(q_main, q_half, cal_enable):
     edges = min(len(q_main), len(q_half), len(cal_enable))
     words = max(0, (edges - 1 - DOUT_EDGE) // 16 + 1)
 
-    word_main, slip_main = frontend_channel(q_main[:edges])
-    word_half, slip_half = frontend_channel(q_half[:edges])
+    word_main, slip_main = frontend_slips(q_main[:edges])
+    word_half, slip_half = frontend_slips(q_half[:edges])
     word_main, word_half = word_main[:words], word_half[:words]
 
-    # A flag rising at front-end edge r is seen by the origin block in the
-    # clock after it and restarts the acquisition at word r // 16.
+    # A slip at front-end edge r is seen by the origin block in the clock
+    # after it and restarts the acquisition at word r // 16.
     slip_before = np.zeros(words, dtype=bool)
-    for edge in (slip_main, slip_half):
-        if edge is not None and edge // 16 < words:
+    for edge in slip_main + slip_half:
+        if edge // 16 < words:
             slip_before[edge // 16] = True
 
     enable = cal_enable[DOUT_EDGE + 16 * np.arange(words)]

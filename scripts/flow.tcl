@@ -133,8 +133,15 @@ proc flow::summary {path keys} {
 proc flow::run {folder} {
     variable root
     set config [file join $root flow config.mk]
+    set cores 1
+    if {[info exists ::env(FLOW_CORES)]} {
+        set cores $::env(FLOW_CORES)
+        if {![string is integer -strict $cores] || $cores < 1} {
+            error "FLOW_CORES '$cores' is not a count of cores"
+        }
+    }
     set make [list make --file=[file join $::env(FLOW_HOME) Makefile] --no-print-directory \
-                  DESIGN_CONFIG=$config WORK_HOME=$folder NUM_CORES=1]
+                  DESIGN_CONFIG=$config WORK_HOME=$folder NUM_CORES=$cores]
 
     # An outer make's flags would reach the flow's own sub-makes.
     foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {

@@ -222,6 +222,7 @@ module jiaro_engine_tb;
     int                 outputs[$], updating_log[$];
     int                 updating_words, unsettled_updates, strobe_errors;
     int                 clocks, last_strobe, origin_wait, weight_wait;
+    int                 first_valid_word;
     logic signed [31:0] weights_seen[5];
     bit                 averaging = 1'b0;
     real                weight_sums[5];
@@ -250,6 +251,8 @@ module jiaro_engine_tb;
                 strobe_errors++;
             last_strobe = clocks;
             word = outputs.size();
+            if (origin_valid && first_valid_word < 0)
+                first_valid_word = word;
             if (updating) begin
                 updating_words++;
                 if (word >= settled_log.size() || settled_log[word] == 0)
@@ -310,18 +313,20 @@ module jiaro_engine_tb;
         averaging    = 1'b1;
     endtask
 
-    // Every case starts from reset with its own records.
+    // Every case starts from reset with its own records. They open during
+    // reset, so that no word still in the monitor from the last case reaches
+    // them.
     task automatic start_case(input string name);
+        $display("case %s", name);
+        rst_n = 1'b0;
+        tone_phase = 0.0;
+        repeat (4) @(negedge clk);
         if (out_dir != "") begin
             latch_file = $fopen({out_dir, "/", name, ".latch"}, "wb");
             word_file  = $fopen({out_dir, "/", name, ".words"}, "w");
             if (latch_file == 0 || word_file == 0)
                 $fatal(1, "cannot write the records of case %s in %s", name, out_dir);
         end
-        $display("case %s", name);
-        rst_n = 1'b0;
-        tone_phase = 0.0;
-        repeat (4) @(negedge clk);
         front_main.delete();
         front_half.delete();
         origin_log.delete();
@@ -331,6 +336,7 @@ module jiaro_engine_tb;
         updating_log.delete();
         origin_wait       = 0;
         weight_wait       = 0;
+        first_valid_word  = -1;
         updating_words    = 0;
         unsettled_updates = 0;
         strobe_errors     = 0;
@@ -507,6 +513,20 @@ module jiaro_engine_tb;
         check("known curve, origin at the count at vcm", abs_real(origin_error(rate_vcm)) <= 2.0,
               $sformatf("origin %0d, %.2f LSB from 256 x %.2f modulo a turn",
                         dut.origin, origin_error(rate_vcm), rate_vcm));
+
+        // The weights are still zero, so dout is the main sample itself.
+        begin
+            int expected;
+            expected = first_valid_word < 0 ? 0 : front_main[first_valid_word]
+                       - int'(dut.origin_block.align) - int'(dut.origin);
+            check("known curve, first word with origin_valid has the origin taken off",
+                  first_valid_word >= 0 && outputs[first_valid_word] == expected
+                  && expected <= 16 && expected >= -16,
+                  first_valid_word < 0 ? "origin_valid never rose" :
+                  $sformatf("word %0d: dout %0d, main word %0d less align and origin %0d",
+                            first_valid_word, outputs[first_valid_word],
+                            front_main[first_valid_word], expected));
+        end
         tone(0.0, 0.9, 50.0e3);
         run_words(131072 - 8192);
         start_averaging();
@@ -577,11 +597,40 @@ module jiaro_engine_tb;
 
     // A 16-step jump of the main count wraps its tracker by one turn. The
     // engine must flag it, hold its weights and take the origin again, with
-    // the main channel moved by one turn.
+    // the main channel moved by one turn. A second jump before any reset
+    // must take the origin once more, although the slip flag is already set.
+    real jump_size;
+    int  jump_updates, jump_first_word;
+
+    // 16 steps up in one clock, back down at a sixteenth of a step a clock,
+    // then the origin is taken again
+    task automatic jump_and_return();
+        jump_first_word = settled_log.size();
+        jump_updates    = 0;
+        for (int n = 0; n < 16 * 4400; n++) begin
+            if (n < 32)
+                jump_to(jump_size);
+            else if (n < 288)
+                jump_to(jump_size * real'(287 - n) / 256.0);
+            @(negedge clk);
+            if (n == 64)
+                check("count jump, slip set", slip, $sformatf("slip %b", slip));
+            if (dout_valid && updating && !origin_valid)
+                jump_updates++;
+        end
+    endtask
+
+    function automatic int unsettled_since(input int first);
+        int words;
+        words = 0;
+        for (int k = first; k < settled_log.size(); k++)
+            words += settled_log[k] == 0 ? 1 : 0;
+        return words;
+    endfunction
+
     task automatic count_jump();
-        int origin_before, align_before, first_word, invalid_words, updates_during;
+        int origin_before, align_before, invalid_words;
         logic signed [31:0] weights_before[5];
-        real jump;
         use_model  = 1'b0;
         rate_vcm   = 52.6;
         gain_error = 0.004;
@@ -603,26 +652,10 @@ module jiaro_engine_tb;
         weights_before = weights_seen;
         check("count jump, no slip beforehand", !slip, $sformatf("slip %b", slip));
 
-        // 16 steps up in one clock, back down at a sixteenth of a step a clock,
-        // then the origin is taken again
-        jump = (4096.0 - curve2 * 4096.0 * 4096.0 - curve3 * 4096.0 * 4096.0 * 4096.0
-                - curve4 * 4096.0 * 4096.0 * 4096.0 * 4096.0) / FULL_SCALE;
-        first_word     = settled_log.size();
-        updates_during = 0;
-        for (int n = 0; n < 16 * 4400; n++) begin
-            if (n < 32)
-                jump_to(jump);
-            else if (n < 288)
-                jump_to(jump * real'(287 - n) / 256.0);
-            @(negedge clk);
-            if (n == 64)
-                check("count jump, slip set", slip, $sformatf("slip %b", slip));
-            if (dout_valid && updating && !origin_valid)
-                updates_during++;
-        end
-        invalid_words = 0;
-        for (int k = first_word; k < settled_log.size(); k++)
-            invalid_words += settled_log[k] == 0 ? 1 : 0;
+        jump_size = (4096.0 - curve2 * 4096.0 * 4096.0 - curve3 * 4096.0 * 4096.0 * 4096.0
+                     - curve4 * 4096.0 * 4096.0 * 4096.0 * 4096.0) / FULL_SCALE;
+        jump_and_return();
+        invalid_words = unsettled_since(jump_first_word);
         read_weights();
         check("count jump, origin taken again over 4116 words", origin_valid && invalid_words == 4116,
               $sformatf("origin_valid %b, %0d words without a settled origin", origin_valid,
@@ -634,11 +667,30 @@ module jiaro_engine_tb;
               dut.origin_block.align - align_before == 7680
               || align_before - dut.origin_block.align == 7680,
               $sformatf("main shift %0d first, %0d again", align_before, dut.origin_block.align));
-        check("count jump, weights held", same_weights(weights_before) && updates_during == 0,
-              $sformatf("%0d updates while the origin was taken", updates_during));
+        check("count jump, weights held", same_weights(weights_before) && jump_updates == 0,
+              $sformatf("%0d updates while the origin was taken", jump_updates));
         tone(0.0, 0.6, 500.0e3);
         run_words(4096);
         check("count jump, updates resume", updating, $sformatf("updating %b", updating));
+
+        tone(0.0, 0.0, 0.0);
+        run_words(2048);
+        origin_before = int'(dut.origin);
+        align_before  = int'(dut.origin_block.align);
+        read_weights();
+        weights_before = weights_seen;
+        jump_and_return();
+        invalid_words = unsettled_since(jump_first_word);
+        read_weights();
+        check("count jump, second slip takes the origin again over 4116 words",
+              origin_valid && invalid_words == 4116
+              && (dut.origin_block.align - align_before == 7680
+                  || align_before - dut.origin_block.align == 7680)
+              && origin_before - dut.origin <= 2 && dut.origin - origin_before <= 2
+              && same_weights(weights_before) && jump_updates == 0,
+              $sformatf("origin_valid %b, %0d words without a settled origin, main shift %0d first, %0d again, origin %0d first, %0d again, %0d updates",
+                        origin_valid, invalid_words, align_before, dut.origin_block.align,
+                        origin_before, dut.origin, jump_updates));
         end_case("count_jump");
     endtask
 

@@ -49,6 +49,16 @@ class FrontEnd(unittest.TestCase):
         self.assertIsNotNone(slip)
         self.assertTrue(990 < slip < 1010)
 
+    def test_every_jump_is_a_slip(self):
+        steps = np.full(3000, 47)
+        steps[1000:] = 63
+        steps[2000:] = 47
+        phases = np.concatenate(([0], np.cumsum(steps)[:-1])) % 30
+        _, slips = reference.frontend_slips([ring_word(p) for p in phases])
+        self.assertEqual(len(slips), 2)
+        self.assertTrue(990 < slips[0] < 1010)
+        self.assertTrue(1990 < slips[1] < 2010)
+
 
 class Apply(unittest.TestCase):
     def test_zero_weights_pass_samples(self):
