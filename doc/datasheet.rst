@@ -160,7 +160,7 @@ At full scale D spans about +-4,850 LSB. The engine forms its powers from u = D 
 Performance
 -----------
 
-The table and the plots below come from the clean-clone CI run of commit bc5c637 on 2026-12-20
+The table and the plots below come from the clean-clone CI run of commit 1238adb on 2026-12-20
 (``signoff run`` of signoff/jiaro.toml), except where a section names another run. The analog rows come from ngspice with jiaro_core
 simulated from its extracted layout (parallel fingers merged) and the latch arrays, divider and bias
 diode from their schematics. The model rows come from the real-number channel model with the engine
@@ -169,7 +169,9 @@ corner and mismatch sample (the buffer and ring-stage noise from schematic runs)
 come from RTL simulation. Each cell is the worst value at that corner, over both inputs or both
 channels where a row has them and over the five mismatch samples for sndr. The margin is taken at
 the worst corner and is negative where the row is missed. The stock flow's rows are not in the
-table, because the flow runs outside CI.
+table, because the flow runs outside CI. Its last run (``make flow`` on the engine of commit
+1238adb) routed the engine with no violation, met hold by 0.096 ns at the fast corner with a 5 %
+derate and missed setup at 3.125 ns by 1.25 ns at the slow corner.
 
 .. include:: results.rst
 
@@ -206,7 +208,7 @@ from cal_enable's rise.
 
 SNDR against the input level at 499.6 kHz, from ``make -C model sweeps`` with the committed tt
 parameter file of the channel model (a tt nominal model bench run), 2^19 words a level. It gives
-62.2 dB at -3 dBFS and 62.1 to 62.7 dB from 100 kHz to 1.25 MHz at -3 dBFS. Each level runs from
+66.6 dB at -3 dBFS and 66.3 to 66.6 dB from 100 kHz to 1.25 MHz at -3 dBFS. Each level runs from
 reset, so levels below -10 dBFS never enable the updates and show the uncalibrated channel.
 
 .. image:: sndr_level.png
@@ -214,11 +216,10 @@ reset, so levels below -10 dBFS never enable the updates and show the uncalibrat
 Limits of this release
 ----------------------
 
-- The settling row misses: the weights' jitter keeps THD from the noise-free curve near -68 dB at
-  tt, and its windowed average drifts by 0.25 to 0.5 dB, so it settles in 291,072 to 371,200
-  words against 262,144.
-- SNDR at fast with mismatch is 57.9 to 59.8 dB against 60 dB, limited by buffer noise and by the
-  channels' shape mismatch.
-- The engine does not yet meet 3.125 ns at the slow corner in the stock flow.
+- The settling row misses: THD of the weights on the noise-free curve settles near -77 to -81 dB,
+  but its 2^16-word average follows the slow jitter of w2 and wanders by up to 2 dB, so the row
+  reads 290,816 to 387,840 words against 262,144.
+- The engine does not yet meet 3.125 ns at the slow corner in the stock flow, and one flow run
+  takes about 95 CPU-minutes, so the flow runs outside CI.
 - At 105 C with vdd at 1.08 V and Vin at 0.95 V the pass device leaves saturation (crossed
   corners, outside the specification's corners).

@@ -307,8 +307,8 @@ Timing at 3.125 ns not closed
    front end's sinc2, whose combs chain two 16-bit subtractions in one clock, and the latch-word
    inputs missed by 1.13 ns after the clock tree. The engine of the first landing of this issue
    (15,393 cells after repair) routed with no violation and missed by 0.97 ns at the slow corner,
-   worst in the LMS level window, with hold met by 0.096 ns at fast. The mended engine of the
-   next landing (15,761 cells, ``make flow FLOW_CORES=6``) also routed clean, with hold met by
+   worst in the LMS level window, with hold met by 0.096 ns at fast. The mended engine of commit
+   1238adb (15,761 cells, ``make flow FLOW_CORES=6``) also routed clean, with hold met by
    0.096 ns, and missed by 1.25 ns at slow, worst in the sinc2 comb again and then from
    cal_enable into the step schedule's 16-bit counter. Its total negative slack is -109 ns, and
    748 endpoints still failed after the repair before routing, so the miss is spread over the
@@ -471,8 +471,8 @@ SNDR at fast with mismatch
    steps 55.0 to 57.3 dB. Most of the loss was w2's jitter. With the step schedule of the note
    above the nominal run gives 64.78 dB, and the model harness on the parameter files of the
    five samples (noise seeds 1 to 5, as the model bench sets them) gives 63.1 to 64.5 dB, with
-   THD gains of 19.8 to 33.2 dB. The samples have not yet been run through the model bench
-   with the schedule, so the row still stands in ``signoff/pending``.
+   THD gains of 19.8 to 33.2 dB. The model bench in the clean-clone CI run of commit 1238adb
+   gave the same 63.1 to 64.5 dB over the five samples at fast, and the row is met.
 
 Off-centre tones calibrate slowly
    With the tone on one side of vcm the split error hardly tells g, w2, w3 and w4 apart, and the
