@@ -600,7 +600,27 @@ module jiaro_engine_tb;
     // the main channel moved by one turn. A second jump before any reset
     // must take the origin once more, although the slip flag is already set.
     real jump_size;
-    int  jump_updates, jump_first_word;
+    int  jump_updates, jump_first_word, jump_unsettled;
+    int  jump_origin, jump_align;
+    logic signed [31:0] jump_weights[5];
+
+    function automatic int unsettled_since(input int first);
+        int words;
+        words = 0;
+        for (int k = first; k < settled_log.size(); k++)
+            words += settled_log[k] == 0 ? 1 : 0;
+        return words;
+    endfunction
+
+    // quiet input, then the state that a jump must leave alone
+    task automatic hold_before_jump();
+        tone(0.0, 0.0, 0.0);
+        run_words(2048);
+        jump_origin = int'(dut.origin);
+        jump_align  = int'(dut.origin_block.align);
+        read_weights();
+        jump_weights = weights_seen;
+    endtask
 
     // 16 steps up in one clock, back down at a sixteenth of a step a clock,
     // then the origin is taken again
@@ -618,19 +638,11 @@ module jiaro_engine_tb;
             if (dout_valid && updating && !origin_valid)
                 jump_updates++;
         end
+        jump_unsettled = unsettled_since(jump_first_word);
+        read_weights();
     endtask
 
-    function automatic int unsettled_since(input int first);
-        int words;
-        words = 0;
-        for (int k = first; k < settled_log.size(); k++)
-            words += settled_log[k] == 0 ? 1 : 0;
-        return words;
-    endfunction
-
     task automatic count_jump();
-        int origin_before, align_before, invalid_words;
-        logic signed [31:0] weights_before[5];
         use_model  = 1'b0;
         rate_vcm   = 52.6;
         gain_error = 0.004;
@@ -644,53 +656,39 @@ module jiaro_engine_tb;
         run_words(4400);
         tone(0.0, 0.6, 500.0e3);
         run_words(8192);
-        tone(0.0, 0.0, 0.0);
-        run_words(2048);
-        origin_before = int'(dut.origin);
-        align_before  = int'(dut.origin_block.align);
-        read_weights();
-        weights_before = weights_seen;
+        hold_before_jump();
         check("count jump, no slip beforehand", !slip, $sformatf("slip %b", slip));
 
         jump_size = (4096.0 - curve2 * 4096.0 * 4096.0 - curve3 * 4096.0 * 4096.0 * 4096.0
                      - curve4 * 4096.0 * 4096.0 * 4096.0 * 4096.0) / FULL_SCALE;
         jump_and_return();
-        invalid_words = unsettled_since(jump_first_word);
-        read_weights();
-        check("count jump, origin taken again over 4116 words", origin_valid && invalid_words == 4116,
+        check("count jump, origin taken again over 4116 words", origin_valid && jump_unsettled == 4116,
               $sformatf("origin_valid %b, %0d words without a settled origin", origin_valid,
-                        invalid_words));
-        check("count jump, same origin", origin_before - dut.origin <= 2
-              && dut.origin - origin_before <= 2,
-              $sformatf("%0d first, %0d again", origin_before, dut.origin));
+                        jump_unsettled));
+        check("count jump, same origin", jump_origin - dut.origin <= 2
+              && dut.origin - jump_origin <= 2,
+              $sformatf("%0d first, %0d again", jump_origin, dut.origin));
         check("count jump, main moved by one turn",
-              dut.origin_block.align - align_before == 7680
-              || align_before - dut.origin_block.align == 7680,
-              $sformatf("main shift %0d first, %0d again", align_before, dut.origin_block.align));
-        check("count jump, weights held", same_weights(weights_before) && jump_updates == 0,
+              dut.origin_block.align - jump_align == 7680
+              || jump_align - dut.origin_block.align == 7680,
+              $sformatf("main shift %0d first, %0d again", jump_align, dut.origin_block.align));
+        check("count jump, weights held", same_weights(jump_weights) && jump_updates == 0,
               $sformatf("%0d updates while the origin was taken", jump_updates));
         tone(0.0, 0.6, 500.0e3);
         run_words(4096);
         check("count jump, updates resume", updating, $sformatf("updating %b", updating));
 
-        tone(0.0, 0.0, 0.0);
-        run_words(2048);
-        origin_before = int'(dut.origin);
-        align_before  = int'(dut.origin_block.align);
-        read_weights();
-        weights_before = weights_seen;
+        hold_before_jump();
         jump_and_return();
-        invalid_words = unsettled_since(jump_first_word);
-        read_weights();
         check("count jump, second slip takes the origin again over 4116 words",
-              origin_valid && invalid_words == 4116
-              && (dut.origin_block.align - align_before == 7680
-                  || align_before - dut.origin_block.align == 7680)
-              && origin_before - dut.origin <= 2 && dut.origin - origin_before <= 2
-              && same_weights(weights_before) && jump_updates == 0,
+              origin_valid && jump_unsettled == 4116
+              && (dut.origin_block.align - jump_align == 7680
+                  || jump_align - dut.origin_block.align == 7680)
+              && jump_origin - dut.origin <= 2 && dut.origin - jump_origin <= 2
+              && same_weights(jump_weights) && jump_updates == 0,
               $sformatf("origin_valid %b, %0d words without a settled origin, main shift %0d first, %0d again, origin %0d first, %0d again, %0d updates",
-                        origin_valid, invalid_words, align_before, dut.origin_block.align,
-                        origin_before, dut.origin, jump_updates));
+                        origin_valid, jump_unsettled, jump_align, dut.origin_block.align,
+                        jump_origin, dut.origin, jump_updates));
         end_case("count_jump");
     endtask
 
