@@ -160,7 +160,7 @@ At full scale D spans about +-4,850 LSB. The engine forms its powers from u = D 
 Performance
 -----------
 
-The table and the plots below come from the clean-clone CI run of commit 1238adb on 2026-12-20
+The table and the plots below come from the clean-clone CI run of commit 561a35f on 2026-12-20
 (``signoff run`` of signoff/jiaro.toml), except where a section names another run. The analog rows come from ngspice with jiaro_core
 simulated from its extracted layout (parallel fingers merged) and the latch arrays, divider and bias
 diode from their schematics. The model rows come from the real-number channel model with the engine

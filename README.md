@@ -33,7 +33,7 @@ wire is drawn 77 um long.
 
 ## Results
 
-Figures from `make test` as `.ci/run` ran it on a clean clone of this project (commit 1238adb) on
+Figures from `make test` as `.ci/run` ran it on a clean clone of this project (commit 561a35f) on
 2026-12-20 (`signoff run` of signoff/jiaro.toml and signoff/jiaro_core.toml). jiaro_core comes from
 its extracted layout, with parallel fingers merged; the latch arrays, the divider and the bias
 diode are schematics. The model rows come from the real-number channel model with the engine RTL
@@ -167,29 +167,29 @@ ran, which it prints itself. psrr and loop give Vin 0.75 / 0.95 V.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| vco | 712 | 893 | 741 |
-| psrr | 173 / 435 | 167 / 336 | 225 / 489 |
-| loop | 60 / 166 | 57 / 115 | 81 / 200 |
-| startup | 195 | 186 | 220 |
-| latch | 120 | 83 | 86 |
-| whole | 1502 | 1375 | 2021 |
-| model, nominal / five samples together | 306 / 1207 | 415 / 1654 | 323 / 1422 |
-| rtl (no corners) | 177 | | |
-| latch fault (latch bench, patched copy) | 109 | 120 | 96 |
-| divider fault (model bench, patched copy) | 350 | 438 | 375 |
-| LMS sign fault (rtl bench, patched copy) | 177 | | |
-| vco of jiaro_core.toml | 699 | 910 | 757 |
+| vco | 776 | 961 | 804 |
+| psrr | 177 / 477 | 173 / 373 | 244 / 560 |
+| loop | 73 / 192 | 68 / 136 | 93 / 218 |
+| startup | 208 | 195 | 231 |
+| latch | 107 | 120 | 115 |
+| whole | 1714 | 1519 | 2180 |
+| model, nominal / five samples together | 368 / 1377 | 453 / 1658 | 389 / 1409 |
+| rtl (no corners) | 191 | | |
+| latch fault (latch bench, patched copy) | 106 | 121 | 109 |
+| divider fault (model bench, patched copy) | 356 | 448 | 386 |
+| LMS sign fault (rtl bench, patched copy) | 192 | | |
+| vco of jiaro_core.toml | 721 | 914 | 778 |
 
-The total is 20,172 CPU seconds (336 minutes) over 53 runs: 17,806 for jiaro.toml and 2,366 for
-jiaro_core.toml. `.ci/run` took 74 minutes on this eight-core machine (334 CPU-minutes of user
+The total is 21,691 CPU seconds (362 minutes) over 53 runs: 19,278 for jiaro.toml and 2,413 for
+jiaro_core.toml. `.ci/run` took 79 minutes on this eight-core machine (355 CPU-minutes of user
 time in all), with nothing else running. Both miss the budget of 180 CPU-minutes and 30 minutes.
 This machine runs the same decks about 2.4 times slower than the one that made the first
-landing's table: the vco deck at tt took 269 s there, 636 s here alone and 712 s among CI's eight
-simulations, on the same netlist. The model bench costs about 5,000 s over its 18 runs, nearly all
-of it the transistor sweep (about 0.9 CPU-second per simulated ns), and the harness about 20 s of
-each run. The wall time is set by the whole bench at fast (34 minutes of wall time), which signoff started
-ten minutes into the run after the benches listed ahead of it, and by the faults and
-jiaro_core.toml, which run after it.
+landing's table: the vco deck at tt took 269 s there, 636 s here alone and 776 s among CI's eight
+simulations, on the same netlist. The model bench costs about 5,300 s over its 18 runs, nearly all
+of it the transistor sweep (about 0.9 CPU-second per simulated ns alone), and the harness about
+20 s of each run. The wall time is set by the whole bench at fast (36 minutes of wall time), which
+signoff started eleven minutes into the run after the benches listed ahead of it, and by the
+faults and jiaro_core.toml, which run after it.
 
 ## Use
 
