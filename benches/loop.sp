@@ -7,7 +7,7 @@
 * Vin = 0.75 V they moved the phase margin by 0.1 degree, at nine times the cost.
 
 .param vin=0.85
-.param t_window=60n t_record=100n amplitude=2m
+.param t_window=60n t_record=200n amplitude=2m
 .csparam t_window={t_window} t_record={t_record}
 
 * supply, 1 ohm source
@@ -26,9 +26,12 @@ xcore vdd_pin 0 vin vhalf y_main y_half nbias x_main x_half
 + ph_half0 ph_half1 ph_half2 ph_half3 ph_half4 ph_half5 ph_half6 ph_half7
 + ph_half8 ph_half9 ph_half10 ph_half11 ph_half12 ph_half13 ph_half14 jiaro_core
 
-* injection: eight tones of 2 mV, each a whole number of cycles in the 100 ns record
+* injection: nine tones of 2 mV, each a whole number of cycles in the 200 ns record
+* The 5 MHz tone is there for the hot, low-supply crossing, where the crossover once fell below
+* 10 MHz and no margin could be read. It doubles the record, which the other tones do not need.
 .subckt injection x y amplitude=2m
-vtone10 x inject1 sin(0 {amplitude} 10meg)
+vtone5 x inject0 sin(0 {amplitude} 5meg)
+vtone10 inject0 inject1 sin(0 {amplitude} 10meg)
 vtone20 inject1 inject2 sin(0 {amplitude} 20meg)
 vtone30 inject2 inject3 sin(0 {amplitude} 30meg)
 vtone40 inject3 inject4 sin(0 {amplitude} 40meg)
@@ -55,6 +58,7 @@ set wr_vecnames
 wrdata loop.dat v(x_main) v(y_main) v(x_half) v(y_half)
 echo "window_start $&t_window" > loop.events
 echo "window_stop $&stop" >> loop.events
+echo "tone0 5e6" >> loop.events
 echo "tone1 10e6" >> loop.events
 echo "tone2 20e6" >> loop.events
 echo "tone3 30e6" >> loop.events
@@ -64,5 +68,6 @@ echo "tone6 60e6" >> loop.events
 echo "tone7 70e6" >> loop.events
 echo "tone8 80e6" >> loop.events
 rusage time
+shell tclsh $ROOT/scripts/cpu_self.tcl ngspice
 .endc
 .end

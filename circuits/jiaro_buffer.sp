@@ -4,8 +4,8 @@
 
 * cascode bias
 xmbias_sink vcasp nbias vss vss sg13_lv_nmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 8 uA, sets the fold sinks
-xmbias_casp vcasp vcasp vdd vdd sg13_lv_pmos w=2.6u l=1u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u $ PMOS cascode bias, diode
-xmbias_copy vcasn vcasp vdd vdd sg13_lv_pmos w=2.6u l=1u ng=1 as=0.884p ad=0.884p ps=5.88u pd=5.88u $ 8 uA
+xmbias_casp vcasp vcasp vdd vdd sg13_lv_pmos w=3.2u l=1u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ wide for a high vcasp, see the pass device
+xmbias_copy vcasn vcasp vdd vdd sg13_lv_pmos w=3.2u l=1u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ 8 uA
 xmbias_casn vcasn vcasn nsink vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmbias_nsink nsink nsink vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ weak inversion, low sink vdsat
 
@@ -28,9 +28,10 @@ xmsink_fb sink_fb nsink vss vss sg13_lv_nmos w=25u l=1u ng=5 as=5.5p ad=5.5p ps=
 xmsink_ref sink_ref nsink vss vss sg13_lv_nmos w=25u l=1u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u $ gate slew against the Miller cap and the pass gate
 
 * pass device
-* The gate sits only 0.35 V below vdd at fast with vin 0.75 V. A wider pass device
-* buys saturation margin at slow but pushes the top cascode into triode at fast.
-xmpass vreg gate vdd vdd sg13_lv_pmos w=700u l=0.3u ng=70 as=238p ad=238p ps=1448u pd=1448u $ 130 mV across it at slow
+* Hot at 1.08 V the device has 128 mV across it, so it runs in weak to moderate inversion to keep
+* gm/gds near 10. At fast with vin 0.75 V its gate then rises to 0.27 V below vdd, and the
+* cascode bias diode is widened so that the top device and the cascode share what is left.
+xmpass vreg gate vdd vdd sg13_lv_pmos w=2400u l=0.2u ng=120 as=816p ad=816p ps=4881.6u pd=4881.6u $ gm/gds 9 to 12 hot at 1.08 V
 
 * compensation and decoupling
 xrzero gate miller vss rppd w=1u l=4u $ about 1 kohm, zero near unity gain

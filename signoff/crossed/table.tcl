@@ -25,22 +25,30 @@ proc crossed::corners {config} {
     return $names
 }
 
-# One run, named bench-corner or bench-corner-vin: {state figures seconds}, where figures maps
-# each printed name to the list of its values and state is ok, failed or not run.
+# One run, named bench-corner or bench-corner-vin: {state figures seconds clock}, where figures maps
+# each printed name to the list of its values and state is ok, failed or not run. seconds is
+# ngspice's own CPU time where the deck prints it (clock cpu), else its analysis time (clock
+# elapsed), which counts waiting on a busy machine too.
 proc crossed::run {folder name} {
     lassign [split $name -] bench corner vin
     set out [file join $folder $name.out]
     if {![file exists $out]} {
-        return [list "not run" {} ""]
+        return [list "not run" {} "" ""]
     }
     set point [expr {$vin eq "" ? $corner : "${corner}_vin_$vin"}]
     set base [file join $folder $name spec $bench $point]
     set seconds ""
+    set clock ""
     if {[file exists [file join $base run.log]]} {
-        regexp {Total analysis time \(seconds\) = ([0-9.]+)} [crossed::slurp [file join $base run.log]] -> seconds
+        set log [crossed::slurp [file join $base run.log]]
+        if {[regexp {ngspice CPU time \(seconds\) = ([0-9.]+)} $log -> seconds]} {
+            set clock cpu
+        } elseif {[regexp {Total analysis time \(seconds\) = ([0-9.]+)} $log -> seconds]} {
+            set clock elapsed
+        }
     }
     if {![regexp {rc=(\d+)\s*$} [crossed::slurp $out] -> code] || $code != 0} {
-        return [list failed {} $seconds]
+        return [list failed {} $seconds $clock]
     }
     set figures {}
     if {[file exists [file join $base post.log]]} {
@@ -51,9 +59,9 @@ proc crossed::run {folder name} {
         }
     }
     if {![dict size $figures] || $seconds eq ""} {
-        return [list failed $figures $seconds]
+        return [list failed $figures $seconds $clock]
     }
-    return [list ok $figures $seconds]
+    return [list ok $figures $seconds $clock]
 }
 
 # A figure's values at one crossing (both channels, say): one value, or their range.
@@ -69,11 +77,12 @@ proc crossed::table {folder config runs} {
     set order {}
     set broken 0
     set total 0.0
+    set elapsed 0.0
     set timing {}
     set cells {}
     foreach name $runs {
         lassign [split $name -] bench corner vin
-        lassign [crossed::run $folder $name] state figures seconds
+        lassign [crossed::run $folder $name] state figures seconds clock
         set key [expr {$vin eq "" ? $bench : "$bench, vin $vin"}]
         if {$state ne "ok"} {
             incr broken
@@ -89,9 +98,12 @@ proc crossed::table {folder config runs} {
             }
             dict set cells $row $corner [crossed::cell $values]
         }
-        if {$seconds ne ""} {
+        if {$clock eq "cpu"} {
             set total [expr {$total + $seconds}]
-            lappend timing [list $name $seconds]
+            lappend timing [format "| %s | %.0f |" $name $seconds]
+        } elseif {$clock eq "elapsed"} {
+            set elapsed [expr {$elapsed + $seconds}]
+            lappend timing [format "| %s | %.0f elapsed |" $name $seconds]
         }
     }
 
@@ -125,10 +137,11 @@ proc crossed::table {folder config runs} {
     lappend lines ""
     lappend lines "| Run | CPU seconds |"
     lappend lines "|---|---|"
-    foreach entry $timing {
-        lappend lines [format "| %s | %.0f |" {*}$entry]
-    }
+    lappend lines {*}$timing
     lappend lines [format "| total | %.0f |" $total]
+    if {$elapsed > 0} {
+        lappend lines [format "| total of runs with no CPU figure | %.0f elapsed |" $elapsed]
+    }
     return [list [join $lines \n] $broken]
 }
 

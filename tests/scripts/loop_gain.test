@@ -32,7 +32,7 @@ proc exact {t0 p1 p2} {
 
 # Tones injected into two loops, main with gain t0 p1 p2 and half with its own:
 # y = v / (1 + T), x = -T v / (1 + T), plus ring ripple on x.
-proc inject {folder main half tones {windowStop 200e-9}} {
+proc inject {folder main half tones {windowStop 300e-9}} {
     set events [open [file join $folder loop.events] w]
     puts $events "window_start 100e-9"
     puts $events "window_stop $windowStop"
@@ -45,8 +45,9 @@ proc inject {folder main half tones {windowStop 200e-9}} {
     puts $channel "time v(x_main) v(y_main) v(x_half) v(y_half)"
     set main [parts {*}$main $tones]
     set half [parts {*}$half $tones]
-    for {set k 0} {$k <= 21000} {incr k} {
-        set t [expr {$k * 10e-12}]
+    set last [expr {round(($windowStop + 10e-9) / 20e-12)}]
+    for {set k 0} {$k <= $last} {incr k} {
+        set t [expr {$k * 20e-12}]
         puts $channel [format "%.5e %s %s" $t [sample $main $t] [sample $half $t]]
     }
     close $channel
@@ -82,7 +83,7 @@ proc sample {parts t} {
     return [format "%.9f %.9f" $x $y]
 }
 
-set tones {10e6 20e6 30e6 40e6 50e6 60e6 70e6 80e6}
+set tones {5e6 10e6 20e6 30e6 40e6 50e6 60e6 70e6 80e6}
 set pole [expr {2 * acos(-1) * 1e5}]
 
 test margin-two-pole {crossover and margin of two two-pole loops, each channel its own} -setup {
@@ -117,7 +118,7 @@ test margin-swapped {the channels keep their own margins when the better loop is
 
 test measure-broken-window {a window that cuts a tone short fails} -setup {
     set folder [makeDirectory loop-cut]
-    inject $folder [list 300 $pole [expr {2 * acos(-1) * 40e6}]] [list 300 $pole [expr {2 * acos(-1) * 40e6}]] $tones 195e-9
+    inject $folder [list 300 $pole [expr {2 * acos(-1) * 40e6}]] [list 300 $pole [expr {2 * acos(-1) * 40e6}]] $tones 295e-9
 } -body {
     loopgain::measure [file join $folder loop.dat] [file join $folder loop.events]
 } -cleanup {
@@ -141,6 +142,68 @@ test margin-unwrap {phase is unwrapped past -180 degrees} -body {
 test margin-no-crossing {a loop gain above one at every tone fails} -body {
     loopgain::margin {{1e7 10 0} {2e7 5 -1} {3e7 2 -1}}
 } -returnCodes error -match glob -result {*does not cross one*}
+
+# GBW of 7 MHz: the gain is below one at 10 MHz, and the 5 MHz tone still finds the crossover
+test margin-below-ten {a crossover under the 10 MHz tone is found from the 5 MHz tone} -setup {
+    set folder [makeDirectory loop-low]
+    inject $folder [list 70 $pole [expr {2 * acos(-1) * 20e6}]] [list 70 $pole [expr {2 * acos(-1) * 20e6}]] $tones
+} -body {
+    set gains [lindex [dict get [loopgain::measure [file join $folder loop.dat] [file join $folder loop.events]] main] 0]
+    set margin [lindex [dict get [loopgain::measure [file join $folder loop.dat] [file join $folder loop.events]] main] 1]
+    lassign [exact 70 $pole [expr {2 * acos(-1) * 20e6}]] crossover phase
+    lassign [lindex $gains 1] frequency re im
+    list [expr {$frequency == 10e6 && hypot($re, $im) < 1}] [expr {abs([lindex $margin 0] / $crossover - 1) < 0.05}] \
+        [expr {abs([lindex $margin 1] - $phase) < 2}] [format %.0f $phase]
+} -cleanup {
+    removeDirectory loop-low
+} -result {1 1 1 72}
+
+test margin-below-lowest {a loop gain below one at the lowest tone fails} -body {
+    loopgain::margin {{5e6 0.8 -0.2} {1e7 0.5 -0.3} {2e7 0.2 -0.2}}
+} -returnCodes error -match glob -result {*below one at the lowest tone (5e6 Hz)*}
+
+# The script prints main's figures and its tone table, then fails on the half channel.
+test script-one-channel-fails {a channel with no crossing fails the run after both tables are printed} -setup {
+    set folder [makeDirectory loop-script]
+    inject $folder [list 300 $pole [expr {2 * acos(-1) * 40e6}]] [list 0.5 $pole [expr {2 * acos(-1) * 40e6}]] $tones
+} -body {
+    set script [file join [file dirname [info script]] .. .. scripts loop_gain.tcl]
+    set code [catch {exec env SIGNOFF_DIR=$folder tclsh $script 2>@1} output]
+    list $code [regexp {pm_deg = 5[0-9.]+} $output] [regexp {half buffer:\n\s+5\.0 MHz} $output] \
+        [regexp {half buffer: the loop gain is below one} $output]
+} -cleanup {
+    removeDirectory loop-script
+} -result {1 1 1 1}
+
+test measure-garbled {a garbled waveform line fails} -setup {
+    set folder [makeDirectory loop-garbled]
+    inject $folder [list 300 $pole [expr {2 * acos(-1) * 40e6}]] [list 300 $pole [expr {2 * acos(-1) * 40e6}]] $tones
+    set channel [open [file join $folder loop.dat] a]
+    puts $channel "3.1e-07 0.85 0.8x5 0.85 0.85"
+    close $channel
+} -body {
+    loopgain::measure [file join $folder loop.dat] [file join $folder loop.events]
+} -cleanup {
+    removeDirectory loop-garbled
+} -returnCodes error -match glob -result {*is not a number}
+
+# magnitude and phase in degrees to {frequency re im}
+proc polar {table} {
+    set points {}
+    foreach {f m p} $table {
+        set r [expr {$p * acos(-1) / 180}]
+        lappend points [list $f [expr {$m * cos($r)}] [expr {$m * sin($r)}]]
+    }
+    return $points
+}
+
+# falls at 7.1 MHz with 70 degrees and at 23.2 MHz with 42.6, then 40 and 72.6 degrees
+test margin-two-falls {of two crossovers the one with less margin is kept, in either order} -body {
+    set first [loopgain::margin [polar {5e6 2 -100 1e7 0.5 -120 2e7 1.5 -130 3e7 0.5 -150}]]
+    set second [loopgain::margin [polar {5e6 2 -130 1e7 0.5 -150 2e7 1.5 -100 3e7 0.5 -120}]]
+    list [format %.1f [lindex $first 1]] [format %.1f [expr {[lindex $first 0] / 1e6}]] \
+        [format %.1f [lindex $second 1]] [format %.1f [expr {[lindex $second 0] / 1e6}]]
+} -result {42.6 23.2 40.0 7.1}
 
 test measure-missing {a missing file fails} -body {
     loopgain::measure /nonexistent/loop.dat /nonexistent/loop.events
