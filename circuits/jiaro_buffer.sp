@@ -29,9 +29,9 @@ xmsink_ref sink_ref nsink vss vss sg13_lv_nmos w=25u l=1u ng=5 as=5.5p ad=5.5p p
 
 * pass device
 * Hot at 1.08 V the device has 128 mV across it, so it runs in weak to moderate inversion to keep
-* gm/gds near 10. At fast with vin 0.75 V its gate then rises to 0.27 V below vdd, and the
+* gm/gds near 10. At fast with vin 0.75 V its gate then rises to 0.32 V below vdd, and the
 * cascode bias diode is widened so that the top device and the cascode share what is left.
-xmpass vreg gate vdd vdd sg13_lv_pmos w=2400u l=0.2u ng=120 as=816p ad=816p ps=4881.6u pd=4881.6u $ gm/gds 9 to 12 hot at 1.08 V
+xmpass vreg gate vdd vdd sg13_lv_pmos w=2400u l=0.2u ng=120 as=816p ad=816p ps=4881.6u pd=4881.6u $ gm/gds 8.5 to 11.5 hot at 1.08 V
 
 * compensation and decoupling
 xrzero gate miller vss rppd w=1u l=4u $ about 1 kohm, zero near unity gain

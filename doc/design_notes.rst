@@ -27,10 +27,10 @@ Pass gate did not follow the rail
 
 Pass device at minimum length
    At 0.13 um the pass gate had to travel from 0.46 to 0.98 V across the corners, and the device
-   was not saturated at slow with 130 mV across it. It is now 700 um wide at 0.3 um, where the
-   threshold spread between slow and fast is smaller. At slow with Vin = 0.95 V it is still only
-   2 mV past its saturation voltage (gm/gds about 10); a wider device would push the top cascode
-   into triode at fast.
+   was not saturated at slow with 130 mV across it. It became 700 um wide at 0.3 um, where the
+   threshold spread between slow and fast is smaller. At slow with Vin = 0.95 V it was still only
+   2 mV past its saturation voltage (gm/gds about 10), and hot at 1.08 V it fell into triode (see
+   the next notes).
 
 Top mirror in strong inversion
    A 40u/1u top mirror had 0.25 V of saturation voltage at fast, which put the output cascode in
@@ -59,6 +59,42 @@ Slow upward slew
    phase margin from 69 to 76 degrees (loop bench). That is above the plan's 40 MHz, which was
    set so that a full-scale step moves the count by fewer than 12 steps a sample. The slew limit
    now spreads that step over about eight samples, so we kept the faster loop.
+
+Pass device short of saturation when hot
+   At 105 C and 1.08 V with Vin = 0.95 V the 700u/0.3u pass device had 129 mV across it against
+   a saturation voltage of 185 mV (ss) and 211 mV (ff), and its gm/gds fell to 4.6 and 2.8. These
+   figures, and the others in this note and the next two, come from an operating point and an AC
+   analysis of one schematic buffer closed on itself, with the ring replaced by its mean current
+   (measured on a ring alone at 0.75, 0.85 and 0.95 V) and 1 pF. No size brings the saturation
+   voltage under 129 mV there, because PSP gives at least about 0.15 V at 105 C even in weak
+   inversion. We run the device at a low inversion level instead and hold gm/gds near the 9.8
+   that slow had. The first try was 2800u/0.3u, which gave gm/gds 13.4 (ss) and 9.5 (ff), but
+   with four times the gate area the upward slew at slow fell to 6.0 V/us (a transient of the
+   same deck, which read 7.7 V/us for the old device against 7.8 from the extracted core).
+
+Short pass device lifts the gate at fast
+   2800u/0.15u kept the gate area down and gave gm/gds 11.2 (ss) and 8.6 (ff) hot at 1.08 V. At
+   fast with Vin = 0.75 V, where the device has 0.57 V across it and the least current, its
+   threshold drops with drain bias at that length, and the gate rose to 1.08 V, 0.24 V below
+   vdd. The PMOS cascode of the fold was then left 79 mV, and DC rejection at ff, 1.08 V, 105 C
+   fell to 55 dB.
+
+Cascode bias moved too far
+   To win room for the cascode at fast, the cascode bias diode and its copy went from 2.6 to
+   5.2 um, which raises vcasp and the fold nodes. The top mirror then had only 0.10 V across it in
+   weak inversion, lost its output resistance, and DC rejection hot at 1.08 V fell by 5 to 9 dB.
+   The diode and copy are now 3.2 um, a smaller step.
+
+Pass device as built
+   The pass device is 2400u/0.2u in 120 fingers of 20 um. Hot at 1.08 V with Vin = 0.95 V it has
+   gm/gds 11.5 (ss) and 8.5 (ff) with 129 and 128 mV across it, against saturation voltages of 150
+   and 163 mV. At fast with Vin = 0.75 V its gate sits at 1.00 V, and the top mirror and the
+   cascode have 150 and 165 mV across them, against 176 and 179 mV before. On the extracted core
+   the upward slew at slow is 7.6 V/us (startup bench), and the loop's unity gain now lies between 22
+   and 39 MHz over the locked and hot, low-supply corners, inside the plan's 25 to 40 MHz except
+   hot at 1.08 V (Crossed corners). The buffer's own current moved by under 1 uA. It is 214 to
+   220 uA at tt and 231 to 237 uA at fast in the same deck (tail 120 uA, fold sinks 2 x 40 uA,
+   cascode bias 2 x 8 uA at tt), so it stays above the plan's 200 uA, as it was before.
 
 Ring
 ----
@@ -533,12 +569,50 @@ Pass device in triode when hot at the low supply
    gives no margin. DC rail rejection falls to 59 and 69 dB, still inside the row. The pass
    device has 126 mV across it, and when hot its saturation voltage is 185 to 211 mV against
    128 mV at slow, so it works in triode with gm/gds of 2.7 to 4.5 instead of 9.5. vreg still
-   settles to 0.9499 V and start-up and slew hold. A wider pass device buys that margin but
-   pushes the top cascode into triode at fast. Open, and listed in ``signoff/pending``.
+   settles to 0.9499 V and start-up and slew hold. The pass device is now 2400u/0.2u (Buffer,
+   Pass device as built). On the extracted core the loop gain at ff with Vin = 0.95 V is 2.3 at
+   10 MHz and falls smoothly to its crossover at 23.9 MHz with 80.5 degrees of margin.
+
+Loop gain below one at the lowest tone
+   The loop bench read its tones from 10 MHz up, so a loop that crossed lower gave no figure.
+   It now injects a 5 MHz tone as well, over a record of 200 ns instead of 100 ns, so each run
+   simulates 260 ns instead of 160 ns. On the extracted core the runs at the locked corners took
+   93 to 266 CPU seconds. The old pass device at ff, 1.08 V, 105 C with
+   Vin = 0.95 V then read 2.2 at 5 MHz, 0.78 at 10 MHz and 1.5 at 20 MHz, a loop bent by the
+   triode device. Such a loop falls through one more than once, so loop_gain.tcl takes the
+   crossover with the least margin (59 degrees at 8.5 MHz there, schematic core). Where even the
+   5 MHz tone is below one, the script prints the tone table and fails.
+
+Hot, low-supply crossing on the extracted core
+   ``signoff/crossed/crossed.toml`` simulates the extracted core, as ``signoff/jiaro.toml``
+   does, so ``make layout-extracted`` must run before ``make crossed``. With the 2400u/0.2u
+   pass device, at 1.08 V and 105 C:
+
+   ==========================================  ============  ============
+   Figure                                      ff, bcs       ss, wcs
+   ==========================================  ============  ============
+   loop, Vin 0.75 V: unity gain, margin        26.1 MHz,     21.9 MHz,
+                                               77.5 deg      80.6 deg
+   loop, Vin 0.95 V: unity gain, margin        23.9 MHz,     22.4 MHz,
+                                               80.5 deg      84.9 deg
+   psrr, Vin 0.75 V: DC, 1 MHz                 73.9 dB,      84.6 dB,
+                                               31.1 dB       29.3 dB
+   psrr, Vin 0.95 V: DC, 1 MHz                 63.9 dB,      68.0 dB,
+                                               30.8 dB       29.0 dB
+   startup: settling, slew                     116 ns,       145 ns,
+                                               11.1 V/us     8.52 V/us
+   ==========================================  ============  ============
+
+   Each cell is the worse of the two channels, and both rings started with one travelling edge.
+   The crossover sits 1 to 3 MHz under the plan's 25 MHz at this crossing. The pass device is
+   still near the edge of saturation there, and the second stage has less gain: the buffer deck
+   of the Buffer notes reads a loop gain of 1.9 at 10 MHz for ss with Vin = 0.95 V, against 3.2
+   at slow.
 
 Crossed corners run outside CI
    ``make crossed`` runs vco, startup, loop and psrr at both inputs, and latch, at six crossings
    of the specification's supply, temperature and passive ranges: 42 runs, about 4200 CPU
-   seconds, 26 minutes at three at once. Every row that produced a figure holds at every
-   crossing.
+   seconds, 26 minutes at three at once, when they were run on the schematic core. Every row
+   that produced a figure held at every crossing. Since the move to the extracted core and the
+   longer loop record, only the ten runs above have been repeated.
 
