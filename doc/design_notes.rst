@@ -577,7 +577,7 @@ Loop gain below one at the lowest tone
    The loop bench read its tones from 10 MHz up, so a loop that crossed lower gave no figure.
    It now injects a 5 MHz tone as well, over a record of 200 ns instead of 100 ns, so each run
    simulates 260 ns instead of 160 ns. On the extracted core the runs at the locked corners took
-   93 to 266 CPU seconds. The old pass device at ff, 1.08 V, 105 C with
+   77 to 244 CPU seconds (ngspice's own time). The old pass device at ff, 1.08 V, 105 C with
    Vin = 0.95 V then read 2.2 at 5 MHz, 0.78 at 10 MHz and 1.5 at 20 MHz, a loop bent by the
    triode device. Such a loop falls through one more than once, so loop_gain.tcl takes the
    crossover with the least margin (59 degrees at 8.5 MHz there, schematic core). Where even the
