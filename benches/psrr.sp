@@ -68,5 +68,6 @@ echo "tone_stop $&tone_stop" >> psrr.events
 echo "tone_hz $&f_tone" >> psrr.events
 echo "clock_hz $&fclk" >> psrr.events
 rusage time
+shell tclsh $ROOT/scripts/cpu_self.tcl ngspice
 .endc
 .end

@@ -43,5 +43,6 @@ echo "final_stop $&t_down" >> startup.events
 echo "step_up $&t_up" >> startup.events
 echo "step_stop $&t_stop" >> startup.events
 rusage time
+shell tclsh $ROOT/scripts/cpu_self.tcl ngspice
 .endc
 .end

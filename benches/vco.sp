@@ -76,5 +76,6 @@ echo "window $&window" >> vco.events
 echo "guard $&guard" >> vco.events
 echo "vcm $&vcm" >> vco.events
 rusage time
+shell tclsh $ROOT/scripts/cpu_self.tcl ngspice
 .endc
 .end

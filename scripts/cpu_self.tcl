@@ -3,6 +3,7 @@ package require Tcl 8.6
 
 namespace eval cpuself {
     variable tick 100.0
+    variable started [clock milliseconds]
 }
 
 # Fields 14 to 17 of /proc/self/stat are utime, stime, cutime and cstime in clock ticks. The
@@ -37,7 +38,9 @@ proc cpuself::seconds {{path /proc/self/stat}} {
 
 # The line that scripts/cpu_table.tcl reads from a command bench's log.
 proc cpuself::report {} {
+    variable started
     puts [format "command CPU time (seconds) = %.1f" [cpuself::seconds]]
+    puts [format "command elapsed time (seconds) = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
 # User and system time of the nearest ancestor called name, from its own /proc entry. A deck

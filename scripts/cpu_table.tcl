@@ -1,5 +1,5 @@
-# CPU time of every simulation that a signoff run left, from ngspice's "rusage time" lines and
-# from the line that a command bench prints for itself and all it ran
+# CPU time of every simulation that a signoff run left, from the line that each deck and each
+# command bench prints for itself and all it ran, with the elapsed time beside it
 package require Tcl 8.6
 
 namespace eval cputable {}
@@ -17,13 +17,11 @@ proc cputable::logs {folder} {
     return $found
 }
 
-# Seconds of analysis that a log reports, summed over its analyses, or "" where it reports none.
-proc cputable::seconds {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+# Seconds that a log reports on lines "LABEL (seconds) = number", summed, or "" where it has none.
+proc cputable::sum {text label} {
     set total ""
-    foreach {line value} [regexp -all -inline -line {^Total analysis time \(seconds\) = ([-+0-9.eE]+)\s*$} $text] {
+    set pattern "^[string map {( \\( ) \\)} $label] \\(seconds\\) = (\[-+0-9.eE\]+)\\s*\$"
+    foreach {line value} [regexp -all -inline -line $pattern $text] {
         if {$total eq ""} {
             set total 0.0
         }
@@ -32,19 +30,38 @@ proc cputable::seconds {path} {
     return $total
 }
 
-# Seconds that a command bench's log reports for the whole command, or "".
-proc cputable::command_seconds {path} {
+proc cputable::text {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    if {[regexp -line {^command CPU time \(seconds\) = ([0-9.]+)\s*$} $text -> value]} {
-        return $value
-    }
-    return ""
+    return $text
 }
 
-# {run seconds} for every log below root that reports its time, the run named by its folder. A
-# command bench's own total already holds the simulations it ran, so their logs are left out.
+# {cpu elapsed} of a deck's log: ngspice's own user and system time, which the deck prints
+# through scripts/cpu_self.tcl, and its "Total analysis time", which is elapsed time. Either is
+# "" where the log lacks it; a log with neither gives "".
+proc cputable::seconds {path} {
+    set text [cputable::text $path]
+    set cpu [cputable::sum $text "ngspice CPU time"]
+    set elapsed [cputable::sum $text "Total analysis time"]
+    if {$cpu eq "" && $elapsed eq ""} {
+        return ""
+    }
+    return [list $cpu $elapsed]
+}
+
+# {cpu elapsed} that a command bench's log reports for the whole command, or "".
+proc cputable::command_seconds {path} {
+    set text [cputable::text $path]
+    set cpu [cputable::sum $text "command CPU time"]
+    if {$cpu eq ""} {
+        return ""
+    }
+    return [list $cpu [cputable::sum $text "command elapsed time"]]
+}
+
+# {run cpu elapsed} for every log below root that reports its time, the run named by its folder.
+# A command bench's own total already holds the simulations it ran, so their logs are left out.
 proc cputable::collect {root} {
     set rows {}
     set commands {}
@@ -54,7 +71,7 @@ proc cputable::collect {root} {
             if {$seconds ne ""} {
                 set run [file dirname [string range $path [string length $root]+1 end]]
                 dict set commands [file dirname $path] 1
-                lappend rows [list $run $seconds]
+                lappend rows [list $run {*}$seconds]
             }
         }
     }
@@ -68,22 +85,37 @@ proc cputable::collect {root} {
             if {[file tail $path] ni {run.log}} {
                 append run /[file rootname [file tail $path]]
             }
-            lappend rows [list $run $seconds]
+            lappend rows [list $run {*}$seconds]
         }
     }
     return [lsort -index 0 $rows]
 }
 
+# The table, and the runs whose CPU time is missing, which the total leaves out and names.
 proc cputable::table {rows} {
-    set lines [list "| Run | CPU s |" "|---|---|"]
+    set lines [list "| Run | CPU s | elapsed s |" "|---|---|---|"]
     set total 0.0
+    set elapsedTotal 0.0
+    set missing {}
     foreach row $rows {
-        lassign $row run seconds
-        lappend lines [format "| %s | %.0f |" $run $seconds]
-        set total [expr {$total + $seconds}]
+        lassign $row run cpu elapsed
+        if {$cpu eq ""} {
+            lappend missing $run
+            set shown "not reported"
+        } else {
+            set shown [format %.0f $cpu]
+            set total [expr {$total + $cpu}]
+        }
+        if {$elapsed eq ""} {
+            set elapsedShown "not reported"
+        } else {
+            set elapsedShown [format %.0f $elapsed]
+            set elapsedTotal [expr {$elapsedTotal + $elapsed}]
+        }
+        lappend lines "| $run | $shown | $elapsedShown |"
     }
-    lappend lines [format "| total, %d runs | %.0f (%.1f min) |" [llength $rows] $total [expr {$total / 60}]]
-    return [join $lines \n]
+    lappend lines [format "| total, %d runs | %.0f (%.1f min) | %.0f |" [llength $rows] $total [expr {$total / 60}] $elapsedTotal]
+    return [list [join $lines \n] $missing]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -96,5 +128,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "no simulation log below [lindex $argv 0] reports its CPU time"
         exit 1
     }
-    puts [cputable::table $rows]
+    lassign [cputable::table $rows] table missing
+    puts $table
+    if {[llength $missing]} {
+        puts stderr "no CPU time in the log of: [join $missing {, }]"
+        exit 1
+    }
 }

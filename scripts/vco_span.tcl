@@ -60,10 +60,24 @@ proc vcospan::figures {curve vcm} {
     return [dict create span_ratio $span falling_steps $falling misfit_pct [vcospan::misfit $curve $vcm]]
 }
 
-# Each level ends at start + (k + 1) * level and is read over window seconds that end guard
-# seconds before it.
+# Span alone, from the two end levels of a curve in rising input order.
+proc vcospan::span {curve} {
+    if {[llength $curve] != 2} {
+        error "the span needs exactly the two end levels, not [llength $curve]"
+    }
+    lassign $curve low high
+    if {[lindex $high 0] <= [lindex $low 0]} {
+        error "the end levels are not in rising order"
+    }
+    return [dict create span_ratio [expr {[lindex $high 1] / [lindex $low 1]}]]
+}
+
+# Each level ends at start + (k + 1) * level + k * gap and is read over window seconds that end
+# guard seconds before it. The gap, absent from the full sweep, lets a level that is entered from
+# far away settle before its own 10 mV step.
 proc vcospan::measure {dataPath eventsPath {threshold 0.3}} {
     set events [wave::events $eventsPath {start level count window guard vcm}]
+    set gap 0.0
     dict with events {}
     set data [wave::read $dataPath {time vin_drive ph_main ph_half}]
     set time [dict get $data time]
@@ -72,13 +86,17 @@ proc vcospan::measure {dataPath eventsPath {threshold 0.3}} {
         set crossings [wave::crossings $time [dict get $data ph_$ring] $threshold rise]
         set curve {}
         for {set k 0} {$k < int($count)} {incr k} {
-            set stop [expr {$start + ($k + 1) * $level - $guard}]
+            set stop [expr {$start + ($k + 1) * $level + $k * $gap - $guard}]
             set begin [expr {$stop - $window}]
             set volts [wave::at $time [dict get $data vin_drive] [expr {0.5 * ($begin + $stop)}]]
             lappend curve [list $volts [vcospan::frequency $crossings $begin $stop]]
         }
         set curve [lsort -real -index 0 $curve]
-        dict set result $ring [list $curve [vcospan::figures $curve $vcm]]
+        if {int($count) == 2} {
+            dict set result $ring [list $curve [vcospan::span $curve]]
+        } else {
+            dict set result $ring [list $curve [vcospan::figures $curve $vcm]]
+        }
     }
     return $result
 }
@@ -95,9 +113,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         foreach ring {main half} {
             set figures [lindex [dict get $result $ring] 1]
             puts "$ring ring:"
-            wave::figure span_ratio [dict get $figures span_ratio]
-            wave::figure falling_steps [dict get $figures falling_steps]
-            wave::figure misfit_pct [dict get $figures misfit_pct]
+            dict for {name value} $figures {
+                wave::figure $name $value
+            }
         }
     } message]} {
         puts stderr "vco_span: $message"

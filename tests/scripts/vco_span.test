@@ -126,6 +126,66 @@ test measure-both {span, steps and misfit of both rings, the half ring slower} -
     removeDirectory sweep-both
 } -result {1 0 1 1 3.627e+08}
 
+# The end levels only: 0.75 V from 80 ns, a gap of 40 ns in which the ring runs at the gap's
+# frequency, then 0.95 V, 25 ns a level, each level's first 5 ns 10 % slow.
+proc ends {folder main half gap} {
+    set events [open [file join $folder vco.events] w]
+    puts $events "start 80e-9\nlevel 25e-9\ngap 40e-9\ncount 2\nwindow 9.375e-9\nguard 3.125e-9\nvcm 0.85"
+    close $events
+    set channel [open [file join $folder vco.dat] w]
+    puts $channel "time v(vin_drive) ph_main ph_half"
+    set step 10e-12
+    set phase(main) 0.0
+    set phase(half) 0.0
+    for {set k 0} {$k * $step <= 173e-9} {incr k} {
+        set t [expr {$k * $step}]
+        if {$t < 105e-9} {
+            set level 0
+            set into [expr {$t - 80e-9}]
+            set volts 0.75
+        } elseif {$t < 145e-9} {
+            set level gap
+            set into -1
+            set volts 0.94
+        } else {
+            set level 1
+            set into [expr {$t - 145e-9}]
+            set volts 0.95
+        }
+        set row [format "%.6e %.4f" $t $volts]
+        foreach ring {main half} {
+            set hertz [expr {$level eq "gap" ? $gap : [lindex [set $ring] $level]}]
+            if {$into >= 0 && $into < 5e-9} {
+                set hertz [expr {0.9 * $hertz}]
+            }
+            set phase($ring) [expr {$phase($ring) + $hertz * $step}]
+            append row [format " %.6f" [expr {0.4 + 0.4 * sin(2 * acos(-1) * $phase($ring))}]]
+        }
+        puts $channel $row
+    }
+    close $channel
+}
+
+test measure-ends {span of both rings from the end levels alone, read after the gap} -setup {
+    set folder [makeDirectory sweep-ends]
+    ends $folder {3.2e8 6.8e8} {3.0e8 4.5e8} 1.2e9
+} -body {
+    set result [vcospan::measure [file join $folder vco.dat] [file join $folder vco.events]]
+    list [format %.4f [dict get [lindex [dict get $result main] 1] span_ratio]] \
+        [format %.4f [dict get [lindex [dict get $result half] 1] span_ratio]] \
+        [dict keys [lindex [dict get $result main] 1]]
+} -cleanup {
+    removeDirectory sweep-ends
+} -result {2.1250 1.5000 span_ratio}
+
+test span-falling {end levels out of order fail} -body {
+    vcospan::span {{0.95 6e8} {0.75 3e8}}
+} -returnCodes error -match glob -result {*not in rising order*}
+
+test span-three {the span alone takes exactly two levels} -body {
+    vcospan::span {{0.75 3e8} {0.85 4.5e8} {0.95 6e8}}
+} -returnCodes error -match glob -result {*exactly the two end levels*}
+
 test measure-missing {a missing events file fails} -body {
     vcospan::measure /nonexistent/vco.dat /nonexistent/vco.events
 } -returnCodes error -match glob -result {no events file*}
