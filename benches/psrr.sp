@@ -34,6 +34,10 @@ xcore vdd_pin 0 vin vhalf vreg_main vreg_half nbias vreg_main vreg_half
 + v(ph_half3)=0.7 v(ph_half4)=0 v(ph_half5)=0.7 v(ph_half6)=0 v(ph_half7)=0.7 v(ph_half8)=0
 + v(ph_half9)=0.7 v(ph_half10)=0 v(ph_half11)=0.7 v(ph_half12)=0 v(ph_half13)=0.7 v(ph_half14)=0
 
+* The rejection is read from means over whole ring periods, whose scatter (a few uV) sets the
+* floor of the DC figure at either tolerance, so the deck runs at the others' reltol.
+.option reltol=1e-3
+
 .save v(vdd_pin) v(vreg_main) v(vreg_half) v(ph_main0) v(ph_half0)
 + v(xcore.xbuffer_main.gate) v(xcore.xbuffer_half.gate)
 .control
