@@ -1,14 +1,16 @@
 * Model bench fixture: jiaro_core with both buffers driven from one input
-.include jiaro_phase_load.sp
-.include core_fixture.sp
+
+* The rings run without the latch input replicas, which cost 56 % of the sweep's CPU time. At
+* tt they move the curve's centre by 0.37 % and its second-order term by 4 %, and the vco bench,
+* which keeps them, holds the loaded ring to its rows.
+.include bias_clock.sp
 
 * supply, 1 ohm source
 vsupply vdd_drive 0 {vdd}
 rsupply vdd_drive vdd_pin 1
 ibias vdd_drive nbias 20u
 
-* The core draws through its own sense source, so its current holds both buffers and both
-* rings and none of the latch replicas.
+* The core draws through its own sense source, so its current holds both buffers and both rings.
 vcore_sense vdd_pin vdd_core 0
 
 * The half buffer takes vin directly, not through the divider, so one sweep gives both curves.
