@@ -542,3 +542,49 @@ Crossed corners run outside CI
    seconds, 26 minutes at three at once. Every row that produced a figure holds at every
    crossing.
 
+
+CI cost
+-------
+
+CPU time taken from elapsed time
+   The cost table read ngspice's "Total analysis time", which is elapsed time. On a full machine
+   it overstates CPU time, and on a machine of two cores the same CI that took 322 CPU-minutes
+   on eight ran past the 120-minute cut-off. Every deck now ends by printing ngspice's own user
+   and system time, read from its /proc entry by ``scripts/cpu_self.tcl``, and the command
+   benches print their own and their children's. ``make cpu`` lists both times per run, and
+   ``.ci/run`` prints the user and system time of all of ``make test``.
+
+Levers
+   Each was measured with ``signoff sim`` on the extracted core at one corner, in CPU seconds,
+   while other simulations ran on the machine.
+
+   - The drawn core's span row ran the 21-level vco deck again. ``benches/vco_ends.sp`` holds
+     only the two end levels, each entered by the same 10 mV step as in the full sweep, with a
+     40 ns gap in which the buffer crosses the range. It took 145 s at tt and 195 s at slow, and
+     gave spans of 2.1285 and 2.8827 against 2.128 and 2.885 from the full sweep.
+   - psrr ran at reltol 1e-4, where the DC figures of the two identical channels at tt with
+     Vin = 0.95 V read 72.3 and 79.6 dB, because the means of vreg scatter by a few uV against a
+     response of 12 uV. At reltol 1e-3, like the other ring benches, the run took 139 s instead
+     of 352 s and read 75.5 dB on both, and the 1 MHz figure moved by 0.05 dB. At fast it took
+     175 s and read 72.7 and 33.5 dB.
+   - The model bench swept the core with the latch input replicas, which made 56 % of the
+     sweep's CPU time (222 s against 98 s for 279 ns at tt). Without them the curve's centre
+     moves by 0.37 % and its second-order term by 4 %, the fit residual stays at 0.0155 % of
+     span, and at tt the agreement reads 0.094 % against 0.105 %, the THD gain 48.4 against
+     47.5 dB and the SNDR 66.54 against 66.56 dB. A mismatch sample now costs about 88 s. The
+     vco and whole benches keep the latch load on the rings.
+   - Device evaluation takes 91 % of a core run's time. The time step sits at its 10 ps limit
+     (87 accepted points per ns, 3.3 Newton iterations each), and bypass, trtol 14 and maxord 2
+     left the point count unchanged.
+
+Mismatch draws follow the deck's order
+   Each device takes its mismatch draw in the order of the deck, and the replicas came before
+   the core, so dropping them gave the core new draws for the same five seeds. At fast, sample 3
+   then read 59.45 dB SNDR against the row's 60 dB (the others 61.5 to 64.6 dB), with a THD
+   after calibration of -61.1 dB. The two rings' second-order fit coefficients differ by 26 %
+   there (main_c2 189.7 and half_c2 140.0), a shape difference of 0.027 % of span, and one
+   polynomial cannot straighten both. The buffer offsets (-3.09 and -1.53 mV) are nearly in the
+   divider's ratio, so they are not the cause. The draws that the earlier benches used passed on
+   all five samples by chance, and the row is not robust against the rings' mismatch at fast.
+   The core is now the first device in the model bench, so its draws no longer move with the
+   fixture.
