@@ -90,11 +90,13 @@ Pass device as built
    gm/gds 11.5 (ss) and 8.5 (ff) with 129 and 128 mV across it, against saturation voltages of 150
    and 163 mV. At fast with Vin = 0.75 V its gate sits at 1.00 V, and the top mirror and the
    cascode have 150 and 165 mV across them, against 176 and 179 mV before. On the extracted core
-   the upward slew at slow is 7.6 V/us (startup bench), and the loop's unity gain now lies between 22
-   and 39 MHz over the locked and hot, low-supply corners, inside the plan's 25 to 40 MHz except
-   hot at 1.08 V (Crossed corners). The buffer's own current moved by under 1 uA. It is 214 to
-   220 uA at tt and 231 to 237 uA at fast in the same deck (tail 120 uA, fold sinks 2 x 40 uA,
-   cascode bias 2 x 8 uA at tt), so it stays above the plan's 200 uA, as it was before.
+   the upward slew at slow is 7.6 V/us (startup bench), and the loop's unity gain lies between 22
+   and 41 MHz over the locked and hot, low-supply corners. That is inside the plan's 25 to 40 MHz
+   except at slow with Vin = 0.95 V (41.1 MHz) and hot at 1.08 V (Crossed corners). The pass row
+   is wider, and the drawn core now covers 81,750 um2 against the 75,460 um2 of the Layout notes.
+   The buffer's own current moved by under 1 uA. It is 214 to 220 uA at tt and 231 to 237 uA at
+   fast in the same deck (tail 120 uA, fold sinks 2 x 40 uA, cascode bias 2 x 8 uA at tt), so it
+   stays above the plan's 200 uA, as it was before.
 
 Ring
 ----
