@@ -73,7 +73,7 @@ CROSSED_RUNS := $(foreach corner,$(CROSSED_CORNERS),vco-$(corner) startup-$(corn
 
 .PHONY: crossed crossed-runs crossed-force
 
-crossed:
+crossed: layout-extracted
 	$(MAKE) -j3 crossed-runs
 	tclsh signoff/crossed/table.tcl build/crossed signoff/crossed/crossed.toml $(CROSSED_RUNS)
 
