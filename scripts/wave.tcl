@@ -35,7 +35,8 @@ proc wave::read {path {wanted {}}} {
         }
         set index 0
         foreach field $line {
-            if {![string is double -strict $field]} {
+            # string is double takes nan and inf, which ngspice writes for a diverged node
+            if {![string is double -strict $field] || $field != $field || abs($field) > 1e300} {
                 close $channel
                 error "$path line $row: '$field' is not a number"
             }
