@@ -77,5 +77,6 @@ wrdata whole.dat v(vin_drive) v(clk) ph_main ph_half v(count_main) v(count_half)
 echo "record_start $&t_record" > whole.events
 echo "settle $&t_settle" >> whole.events
 rusage time
+shell tclsh $ROOT/scripts/cpu_self.tcl ngspice
 .endc
 .end
