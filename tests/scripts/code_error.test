@@ -147,9 +147,14 @@ test measure-missing {a missing waveform file fails} -body {
 
 test measure-garbled {a garbled waveform file fails} -setup {
     set folder [makeDirectory synthetic-garbled]
-    synthetic::write [file join $folder whole.dat] {0.78 0.85 0.92} {40.0 47.3 55.1} 0
-    set channel [open [file join $folder whole.dat] a]
-    puts $channel "1.0e-6 0.85 nan-ish 0 0 0 0 0"
+    synthetic::write [file join $folder whole.dat] {0.78 0.85 0.92} {40.0 47.3 55.1} 0 -1 6 0 samples 18 settle 10e-9 record 25e-9
+    set channel [open [file join $folder whole.dat] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set row [lindex $lines 900]
+    lset lines 900 [lreplace $row 40 40 nan-ish]
+    set channel [open [file join $folder whole.dat] w]
+    puts -nonewline $channel [join $lines \n]
     close $channel
 } -body {
     codeerror::measure [file join $folder whole.dat] [file join $folder whole.events]
@@ -167,11 +172,160 @@ test measure-column {a waveform file without the counts fails} -setup {
     set channel [open [file join $folder whole.events] w]
     puts $channel "record_start 0"
     puts $channel "settle 25e-9"
+    puts $channel "check_start 0"
     close $channel
 } -body {
     codeerror::measure [file join $folder whole.dat] [file join $folder whole.events]
 } -cleanup {
     removeDirectory synthetic-column
-} -returnCodes error -match glob -result {*has no vector ph_main*}
+} -returnCodes error -match glob -result {*has no vector count_main*}
+
+# per-sample check
+
+# A word one step ahead of the given one: the single flipped bit that moves the decode by +1.
+proc ahead {word} {
+    set phase [codeerror::decode $word]
+    for {set k 0} {$k < 15} {incr k} {
+        set flipped [lreplace $word $k $k [expr {![lindex $word $k]}]]
+        if {[codeerror::decode $flipped] == ($phase + 1) % 30} {
+            return $flipped
+        }
+    }
+    error "no single flip moves $word by one step"
+}
+
+proc small {name args} {
+    set folder [makeDirectory $name]
+    synthetic::write [file join $folder whole.dat] {0.78 0.85 0.92} {40.0 47.3 55.1} 0 -1 6 0 samples 18 settle 10e-9 record 25e-9 {*}$args
+    set figures [codeerror::measure [file join $folder whole.dat] [file join $folder whole.events]]
+    removeDirectory $name
+    return $figures
+}
+
+test decode-ring {the thirty ring states decode to thirty phases one step apart} -body {
+    set phases {}
+    for {set p 0} {$p < 30} {incr p} {
+        lappend phases [codeerror::decode [synthetic::word $p]]
+    }
+    set steps {}
+    foreach a $phases b [concat [lrange $phases 1 end] [lindex $phases 0]] {
+        lappend steps [expr {($b - $a + 30) % 30}]
+    }
+    list [llength [lsort -unique $phases]] [lsort -unique $steps]
+} -result {30 1}
+
+test decode-bubbles {the two bubbled words decode to the state between their neighbours} -body {
+    list [codeerror::decode {1 1 0 1 0 1 0 1 0 1 0 1 0 1 1}] [codeerror::decode {0 0 1 0 1 0 1 0 1 0 1 0 1 0 0}]
+} -result {29 14}
+
+test decode-short {a word of 14 bits fails} -body {
+    codeerror::decode {0 1 0 1 0 1 0 1 0 1 0 1 0 1}
+} -returnCodes error -match glob -result {a latch word holds 15 bits*}
+
+test accepted-tie {a tied bit at the moving edge accepts both neighbouring phases} -body {
+    set word [synthetic::word 7.49]
+    set phase [codeerror::decode $word]
+    set next [ahead $word]
+    set k [lsearch -exact [lmap a $word b $next {expr {$a != $b}}] 1]
+    list $k [codeerror::accepted $word $k] [codeerror::accepted $word {}]
+} -result {7 {21 22} 21}
+
+test aperture-order {the aperture is the same from crossings in either order} -body {
+    set crossings {}
+    foreach delay {10 20 30 40 50 60 80 90 100 110 120 130} {
+        lappend crossings [list [expr {$delay * 1e-12}] lower [expr {$delay < 70}]]
+    }
+    lappend crossings {20e-12 lower 0}
+    set one [codeerror::aperture $crossings]
+    set two [codeerror::aperture [lreverse $crossings]]
+    list [expr {$one eq $two}] [format %.0f [expr {[lindex $one 0] * 1e12}]] [lindex $one 3]
+} -result {1 70 1}
+
+test samples-clean {clean words: no errors, and the aperture placed at the latches' 70 ps} -body {
+    set figures [small samples-clean]
+    set check [dict get $figures samples]
+    list [dict get $check errors] [expr {abs([lindex [dict get $check apertures lower] 0] - 70e-12) < 3e-12}] \
+        [expr {abs([lindex [dict get $check apertures upper] 0] - 70e-12) < 3e-12}] [dict get $check checked]
+} -result {0 1 1 54}
+
+test samples-late {latches at 140 ps are placed there, not at 70 ps} -body {
+    set check [dict get [small samples-late aperture 140e-12] samples]
+    list [dict get $check errors] [expr {abs([lindex [dict get $check apertures lower] 0] - 140e-12) < 3e-12}]
+} -result {0 1}
+
+test samples-falling-edge {latches that sample on the falling clock edge fail} -body {
+    small samples-falling aperture 1.63e-9
+} -returnCodes error -match glob -result {*place no aperture*}
+
+test samples-middle-step {one word a step ahead mid-level fails the check, while the mean count hides it} -body {
+    set figures [small samples-step mutate {{channel n word} {
+        if {$channel eq "main" && $n == 24} {
+            return [ahead $word]
+        }
+        return $word
+    }}]
+    set check [dict get $figures samples]
+    list [dict get $check errors] [expr {[dict get $figures code_error_lsb] < 0.1}] [tcl::mathop::+ {*}[dict get $check latches main]]
+} -result {1 1 1}
+
+test samples-wrong-sign {a latch of the wrong sign fails on most samples and is named} -body {
+    set check [dict get [small samples-sign mutate {{channel n word} {
+        if {$channel eq "half"} {
+            lset word 4 [expr {![lindex $word 4]}]
+        }
+        return $word
+    }}] samples]
+    set perLatch [dict get $check latches half]
+    list [expr {[dict get $check errors] > 0.8 * [dict get $check checked]}] \
+        [expr {[lindex $perLatch 4] > 0.8 * [dict get $check checked]}] \
+        [tcl::mathop::+ {*}[lreplace $perLatch 4 4]] [tcl::mathop::+ {*}[dict get $check latches main]]
+} -result {1 1 0 0}
+
+test samples-swapped {each channel's words checked against the other ring fail} -body {
+    set check [dict get [small samples-swap swap 1] samples]
+    expr {[dict get $check errors] > [dict get $check checked]}
+} -result 1
+
+test samples-missing {a missing latch output fails} -body {
+    small samples-missing drop q_main7
+} -returnCodes error -match glob -result {*has no vector q_main7*}
+
+test samples-missing-supply {a missing ring supply fails} -body {
+    small samples-supply drop xdut.vreg_half
+} -returnCodes error -match glob -result {*has no vector xdut.vreg_half*}
+
+# One frozen ring state held over two clock edges, on a supply of 0.8 V: latch 6 of the main
+# ring has its pair the given fraction of the supply apart, and decides q6 as given.
+proc frozen {fraction q6 {level 1.2}} {
+    # pair 6 crosses at theta = 6.5 with a slope of 1.25 times the supply a step
+    set theta [expr {6.5 - $fraction / 1.25}]
+    set data [dict create time {0 1e-9 2e-9 3e-9 4e-9}]
+    foreach channel {main half} {
+        dict set data xdut.vreg_$channel [lrepeat 5 0.8]
+        set word [synthetic::word $theta]
+        if {$channel eq "main"} {
+            lset word 6 $q6
+        }
+        for {set k 0} {$k < 15} {incr k} {
+            dict set data xdut.ph_$channel$k [lrepeat 5 [synthetic::node $theta $k 0.8]]
+            set value [expr {[lindex $word $k] ? 1.2 : 0.0}]
+            if {$channel eq "main" && $k == 6} {
+                set value [expr {$q6 ? $level : 0.0}]
+            }
+            dict set data q_$channel$k [lrepeat 5 $value]
+        }
+    }
+    return [codeerror::samples $data {1e-9 2e-9} 1.2 {lower 70e-12 upper 70e-12}]
+}
+
+test samples-tie {a pair 1 % of the supply apart may go either way; 4 % apart it may not} -body {
+    list [dict get [frozen 0.01 1] errors] [dict get [frozen 0.01 0] errors] \
+        [dict get [frozen 0.04 1] errors] [dict get [frozen 0.04 0] errors] \
+        [dict get [frozen -0.04 0] errors] [dict get [frozen -0.04 1] errors]
+} -result {0 0 0 1 0 1}
+
+test samples-unresolved {a latch output near mid-supply at capture fails} -body {
+    list [dict get [frozen 0.04 1 0.65] errors] [lindex [dict get [frozen 0.04 1 0.65] latches main] 6]
+} -result {1 1}
 
 cleanupTests
