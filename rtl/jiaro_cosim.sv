@@ -1,8 +1,9 @@
-// Jiaro front end for ngspice d_cosim (Icarus, ivlng)
+// Jiaro front end for ngspice d_cosim (Verilator, built by vlnggen)
 `timescale 1ps / 1ps
 
-// One vector per direction keeps the port order fixed. The shim carries at
-// most 32 bits a port and maps the first node of an instance list to the MSB.
+// One vector per direction keeps the port order fixed, since vlnggen reorders
+// ports. The shim carries at most 32 bits a port and maps the first node of an
+// instance list to the MSB.
 //   in  = {clk, rst_n, q_half[14:0], q_main[14:0]}
 //   out = {word_valid, slip_half, slip_main, count_half[7:0], count_main[7:0]}
 module jiaro_cosim (
@@ -16,9 +17,11 @@ module jiaro_cosim (
     wire signed [15:0] word_main, word_half;
     wire               word_valid;
 
-    // An adc_bridge input between in_low and in_high arrives as X, and a clock
-    // going 0, X, 1 would give two rising edges. Anything but a clean 1 is
-    // therefore read as 0, which also holds reset until rst_n is clean.
+    // An adc_bridge input between in_low and in_high arrives as unknown, which
+    // the Verilator shim drops (it keeps the last value) and Icarus passes as
+    // X. Under Icarus a clock going 0, X, 1 gave two rising edges, so anything
+    // but a clean 1 is read as 0. The bench's bridges have one threshold and
+    // send no unknowns.
     for (genvar k = 0; k < 32; k++) begin : clean
         assign level[k] = in[k] === 1'b1;
     end

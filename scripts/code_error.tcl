@@ -14,7 +14,7 @@ namespace eval codeerror {
     variable channels {main half}
     variable stages 15
     variable window 250e-12
-    variable tieFraction 0.02
+    variable tieWindow 10e-12
     variable qBand 0.25
     variable minimumCrossings 4
 }
@@ -173,8 +173,8 @@ proc codeerror::crossings_after {data channel edges vdd} {
     set supply [dict get $data xdut.vreg_$channel]
     set found {}
     for {set k 0} {$k < $stages} {incr k} {
-        set upper [dict get $data xdut.ph_$channel$k]
-        set lower [dict get $data xdut.ph_$channel[expr {($k + 1) % $stages}]]
+        set node [dict get $data xdut.ph_$channel$k]
+        set neighbour [dict get $data xdut.ph_$channel[expr {($k + 1) % $stages}]]
         set q [dict get $data q_$channel$k]
         set hint 0
         set captureHint 0
@@ -187,7 +187,7 @@ proc codeerror::crossings_after {data channel edges vdd} {
                 if {$t > $edge + $window} {
                     break
                 }
-                set difference [expr {[lindex $upper $index] - [lindex $lower $index]}]
+                set difference [expr {[lindex $node $index] - [lindex $neighbour $index]}]
                 if {$previous ne "" && $t >= $edge && ($difference > 0) != ([lindex $previous 1] > 0)} {
                     lassign $previous t0 d0
                     set at [expr {$t0 + ($t - $t0) * $d0 / ($d0 - $difference)}]
@@ -202,7 +202,7 @@ proc codeerror::crossings_after {data channel edges vdd} {
                 continue
             }
             lassign $crossing at after
-            set common [expr {0.5 * ([codeerror::read_at $times $upper $at hint] + [codeerror::read_at $times $lower $at hint])}]
+            set common [expr {0.5 * ([codeerror::read_at $times $node $at hint] + [codeerror::read_at $times $neighbour $at hint])}]
             set kind [expr {$common > 0.5 * [codeerror::read_at $times $supply $at hint] ? "upper" : "lower"}]
             set decision [expr {[codeerror::read_at $times $q $next captureHint] > 0.5 * $vdd}]
             lappend found [list [expr {$at - $edge}] $kind [expr {$decision == $after}]]
@@ -255,14 +255,14 @@ proc codeerror::aperture {crossings} {
 # Compares every latch word with the ring's own phase at its sampling instants.
 # Each latch samples at the clock edge plus the aperture of its kind of crossing, upper or lower
 # (the pair's common mode above or below half the ring's supply). Its word is read at the next
-# clock edge, where the front end captures it. A pair closer than tieFraction of the ring's supply
-# at its instant may be decided either way, so a sample passes if its decoded phase is any that
-# the ring's word gives with its tied bits free. A q within qBand of the supply from mid-supply at
+# clock edge, where the front end captures it. A pair whose inputs cross within tieWindow of its
+# instant may be decided either way, so a sample passes if its decoded phase is any that the
+# ring's word gives with its tied bits free. A q within qBand of the supply from mid-supply at
 # capture is a wrong decision of its own.
 proc codeerror::samples {data edges vdd apertures} {
     variable channels
     variable stages
-    variable tieFraction
+    variable tieWindow
     variable qBand
     set times [dict get $data time]
     set errors 0
@@ -285,17 +285,20 @@ proc codeerror::samples {data edges vdd apertures} {
             set ties {}
             set unresolved 0
             for {set k 0} {$k < $stages} {incr k} {
-                set upper [lindex $nodes $k]
-                set lower [lindex $nodes [expr {($k + 1) % $stages}]]
+                set node [lindex $nodes $k]
+                set neighbour [lindex $nodes [expr {($k + 1) % $stages}]]
                 set instant [expr {$edge + [dict get $apertures lower]}]
                 set ring [codeerror::read_at $times $supply $instant hint]
-                set common [expr {0.5 * ([codeerror::read_at $times $upper $instant hint] + [codeerror::read_at $times $lower $instant hint])}]
+                set common [expr {0.5 * ([codeerror::read_at $times $node $instant hint] + [codeerror::read_at $times $neighbour $instant hint])}]
                 if {$common > 0.5 * $ring} {
                     set instant [expr {$edge + [dict get $apertures upper]}]
-                    set ring [codeerror::read_at $times $supply $instant hint]
                 }
-                set difference [expr {[codeerror::read_at $times $upper $instant hint] - [codeerror::read_at $times $lower $instant hint]}]
-                set tie [expr {abs($difference) < $tieFraction * $ring}]
+                set difference [expr {[codeerror::read_at $times $node $instant hint] - [codeerror::read_at $times $neighbour $instant hint]}]
+                set before [expr {$instant - $tieWindow}]
+                set after [expr {$instant + $tieWindow}]
+                set early [expr {[codeerror::read_at $times $node $before hint] - [codeerror::read_at $times $neighbour $before hint]}]
+                set late [expr {[codeerror::read_at $times $node $after hint] - [codeerror::read_at $times $neighbour $after hint]}]
+                set tie [expr {($early > 0) != ($late > 0)}]
                 if {$tie} {
                     lappend ties $k
                 }

@@ -1,4 +1,4 @@
-# Jiaro front end and engine: RTL testbenches and the Icarus build for ngspice d_cosim
+# Jiaro front end and engine: RTL testbenches and the Verilator build for ngspice d_cosim
 
 ROOT  ?= $(abspath ../..)
 BUILD ?= $(ROOT)/build/rtl
@@ -16,14 +16,19 @@ test: $(BUILD)/jiaro_frontend_tb.vvp
 	vvp -n $< > $(BUILD)/jiaro_frontend_tb.log; status=$$?; cat $(BUILD)/jiaro_frontend_tb.log; \
 	test $$status -eq 0 && grep -q "^[0-9]* passed, 0 failed$$" $(BUILD)/jiaro_frontend_tb.log
 
-cosim: $(COSIM)/jiaro_cosim.vvp
+cosim: $(COSIM)/jiaro_cosim.so
 
 $(BUILD)/jiaro_frontend_tb.vvp: $(RTL) $(ROOT)/tests/rtl/jiaro_frontend_tb.sv | $(BUILD)
 	$(IVERILOG) -s jiaro_frontend_tb -o $@ $^
 
-# The shim takes the first top module it finds, so the wrapper must be the only one.
-$(COSIM)/jiaro_cosim.vvp: $(RTL) $(ROOT)/rtl/jiaro_cosim.sv | $(COSIM)
-	$(IVERILOG) -s jiaro_cosim -o $@ $^
+# ngspice's vlnggen script runs Verilator and links the shim. It names its library after a .v
+# source and finds none among these, so the library comes out as .so and is renamed. It also
+# stops with status 0 on an error, so the library itself is the test.
+$(COSIM)/jiaro_cosim.so: $(RTL) $(ROOT)/rtl/jiaro_cosim.sv | $(COSIM)
+	rm -rf $(COSIM)/verilator && mkdir -p $(COSIM)/verilator
+	cd $(COSIM)/verilator && ngspice -- vlnggen -Wno-fatal --top-module jiaro_cosim $^ \
+		</dev/null >build.log 2>&1; test -f .so || (tail -30 build.log; exit 1)
+	mv $(COSIM)/verilator/.so $@
 
 # Engine bench (Verilator) and reset test (Icarus), as the rtl bench of signoff builds them.
 # The front end's count tracker trips Verilator's width warnings, which stay in the log.
@@ -47,5 +52,6 @@ $(BUILD) $(COSIM):
 	mkdir -p $@
 
 clean:
-	rm -f $(BUILD)/jiaro_frontend_tb.vvp $(BUILD)/jiaro_frontend_tb.log $(COSIM)/jiaro_cosim.vvp
+	rm -f $(BUILD)/jiaro_frontend_tb.vvp $(BUILD)/jiaro_frontend_tb.log $(COSIM)/jiaro_cosim.so
+	rm -rf $(COSIM)/verilator
 	rm -rf $(BUILD)/engine_tb $(BUILD)/engine_tb.log $(BUILD)/jiaro_engine_reset_tb.vvp $(BUILD)/engine

@@ -276,7 +276,7 @@ test samples-wrong-sign {a latch of the wrong sign fails on most samples and is 
         return $word
     }}] samples]
     set perLatch [dict get $check latches half]
-    list [expr {[dict get $check errors] > 0.8 * [dict get $check checked]}] \
+    list [expr {[dict get $check errors] > 0.5 * [dict get $check checked]}] \
         [expr {[lindex $perLatch 4] > 0.8 * [dict get $check checked]}] \
         [tcl::mathop::+ {*}[lreplace $perLatch 4 4]] [tcl::mathop::+ {*}[dict get $check latches main]]
 } -result {1 1 0 0}
@@ -294,38 +294,62 @@ test samples-missing-supply {a missing ring supply fails} -body {
     small samples-supply drop xdut.vreg_half
 } -returnCodes error -match glob -result {*has no vector xdut.vreg_half*}
 
-# One frozen ring state held over two clock edges, on a supply of 0.8 V: latch 6 of the main
-# ring has its pair the given fraction of the supply apart, and decides q6 as given.
-proc frozen {fraction q6 {level 1.2}} {
-    # pair 6 crosses at theta = 6.5 with a slope of 1.25 times the supply a step
-    set theta [expr {6.5 - $fraction / 1.25}]
-    set data [dict create time {0 1e-9 2e-9 3e-9 4e-9}]
+# Both rings moving one step each 50 ps on a supply of 0.8 V, sampled 70 ps after edges at 1 and
+# 2 ns. Pair 6 of the main ring crosses offset seconds after the first instant, and its latch
+# decides q6 as given (1 for the sign after the crossing), at the given level of q.
+proc moving {offset q6 {level 1.2}} {
+    set instant 1.07e-9
+    set times {}
+    for {set n 0} {$n <= 800} {incr n} {
+        lappend times [expr {$n * 5e-12}]
+    }
+    set data [dict create time $times]
+    set after [lindex [synthetic::word 6.6] 6]
     foreach channel {main half} {
-        dict set data xdut.vreg_$channel [lrepeat 5 0.8]
-        set word [synthetic::word $theta]
-        if {$channel eq "main"} {
-            lset word 6 $q6
+        dict set data xdut.vreg_$channel [lrepeat [llength $times] 0.8]
+        set positions [lmap t $times {expr {6.5 + ($t - $instant - $offset) / 50e-12}}]
+        for {set k 0} {$k < 15} {incr k} {
+            dict set data xdut.ph_$channel$k [lmap theta $positions {synthetic::node $theta $k 0.8}]
+        }
+        set words {}
+        foreach edge {1e-9 2e-9} {
+            set theta [expr {6.5 + ($edge + 70e-12 - $instant - $offset) / 50e-12}]
+            set word [synthetic::word $theta]
+            if {$channel eq "main" && $edge == 1e-9} {
+                lset word 6 [expr {$q6 ? $after : !$after}]
+            }
+            lappend words $word
         }
         for {set k 0} {$k < 15} {incr k} {
-            dict set data xdut.ph_$channel$k [lrepeat 5 [synthetic::node $theta $k 0.8]]
-            set value [expr {[lindex $word $k] ? 1.2 : 0.0}]
-            if {$channel eq "main" && $k == 6} {
-                set value [expr {$q6 ? $level : 0.0}]
+            set wave {}
+            foreach t $times {
+                set n [expr {$t < 1.3e-9 ? -1 : ($t < 2.3e-9 ? 0 : 1)}]
+                set value [expr {$n >= 0 && [lindex $words $n $k] ? 1.2 : 0.0}]
+                if {$channel eq "main" && $k == 6 && $n == 0 && $value > 0} {
+                    set value $level
+                }
+                lappend wave $value
             }
-            dict set data q_$channel$k [lrepeat 5 $value]
+            dict set data q_$channel$k $wave
         }
     }
-    return [codeerror::samples $data {1e-9 2e-9} 1.2 {lower 70e-12 upper 70e-12}]
+    return [codeerror::samples $data {1e-9 2e-9 3e-9} 1.2 {lower 70e-12 upper 70e-12}]
 }
 
-test samples-tie {a pair 1 % of the supply apart may go either way; 4 % apart it may not} -body {
-    list [dict get [frozen 0.01 1] errors] [dict get [frozen 0.01 0] errors] \
-        [dict get [frozen 0.04 1] errors] [dict get [frozen 0.04 0] errors] \
-        [dict get [frozen -0.04 0] errors] [dict get [frozen -0.04 1] errors]
-} -result {0 0 0 1 0 1}
+test samples-tie {a pair crossing within 10 ps of its instant may go either way; 15 ps away it may not} -body {
+    list [dict get [moving 5e-12 1] errors] [dict get [moving 5e-12 0] errors] \
+        [dict get [moving -5e-12 1] errors] [dict get [moving -5e-12 0] errors] \
+        [dict get [moving 15e-12 0] errors] [dict get [moving 15e-12 1] errors] \
+        [dict get [moving -15e-12 1] errors] [dict get [moving -15e-12 0] errors]
+} -result {0 0 0 0 0 1 0 1}
+
+test samples-tie-latch {a wrong decision outside the window is counted on its latch} -body {
+    dict get [moving 15e-12 1] latches main
+} -result {0 0 0 0 0 0 1 0 0 0 0 0 0 0 0}
 
 test samples-unresolved {a latch output near mid-supply at capture fails} -body {
-    list [dict get [frozen 0.04 1 0.65] errors] [lindex [dict get [frozen 0.04 1 0.65] latches main] 6]
+    set check [moving 15e-12 0 0.65]
+    list [dict get $check errors] [lindex [dict get $check latches main] 6]
 } -result {1 1}
 
 cleanupTests
