@@ -63,8 +63,8 @@ bpower supply_mw 0 v=1e3*(v(vdd_pin)*(-i(vsupply)) + 1.2*20e-6 + v(vin)*(-i(vinp
 + v(xdut.ph_half11)=0.7 v(xdut.ph_half12)=0 v(xdut.ph_half13)=0.7 v(xdut.ph_half14)=0
 
 * Decisions and ring edges are compared within one run, so a looser tolerance serves. The
-* trapezoidal rule takes 12 % less time than gear here, and moves the ring's period by 0.2 %.
-* KLU takes another 13 % off on the same time points.
+* trapezoidal rule is cheaper than gear here and moves the ring's period by 0.2 %, and KLU
+* solves the same time points faster.
 .option reltol=1e-3 method=trap klu
 
 .save v(vin_drive) v(clk) v(count_main) v(count_half) v(supply_mw) v(xdut.vreg_main)

@@ -291,6 +291,47 @@ Ring start in the model bench
    the transient released the nodes and took about 15 ns to return. The held level is now the
    first input level, which leaves 44 mV of overshoot, and the first 10 ns are not used.
 
+Whole-circuit check blind between its window's ends
+   The function figure takes each level's mean count, which is the ring's phase advance from
+   the level's first sample to its last divided by 20. A one-step error on a sample in between
+   cancels in that sum, and one on an end sample moves the figure by 0.05 LSB at most, and the
+   bench saved only ph_main0 and ph_half0, so no sample could be checked on its own. The bench
+   now saves both rings' 15 phases, both supplies and the 30 latch outputs, and the script
+   compares every word with the ring's own phase. Latch k gives 1 when phase k is above phase
+   k+1, so the ring's own word at an instant is the sign of each adjacent pair, and the script's
+   copy of the decode (it agrees with rtl/jiaro_decode.sv on all 32,768 words) turns either word
+   into a phase 0 to 29. We compare pairs rather than each node against half of vreg, because a
+   latch flips where its pair crosses, at 5 to 15 % or 86 to 94 % of vreg. Each word is read at
+   the next clock edge, where the front end captures it, and a q closer than a quarter of the
+   supply to mid-supply there counts as wrong. whole.sample_errors counts the samples whose
+   phase is off by a step or more, and the log lists each latch's decisions against the sign of
+   its pair.
+
+Latch aperture
+   The latches sample some time after the clock edge, and the check needs that instant. We
+   measure it from each run. For every pair that crosses within 250 ps after a rising edge of
+   the bench's clk node, the script notes whether the latch decided on the sign after the
+   crossing, and takes as aperture the delay that splits the crossings that the latches saw from
+   those they missed with the fewest exceptions. It does this separately for lower and upper
+   crossings (the pair's mean below or above half of vreg), since the PMOS input pair decides
+   the first and the latch stage the second. It counts from clk, so it includes the array's
+   clock buffer and each latch's own clock inverter. At tt (extracted core) the aperture is
+   135.3 ps at lower crossings and 150.8 ps at upper ones, and the 1 and 3 exceptions lie within
+   3.5 ps of it. A decision whose pair crosses within 10 ps of its instant may go either way, so
+   a sample passes when its phase is one that the ring's word gives with those bits free.
+
+First per-sample check failed three samples at tt
+   With a tie margin of 2 % of vreg (about 16 mV, or 1.6 ps at the pairs' slope of about
+   10 mV/ps), the first run at tt failed 3 samples, each at a latch whose pair crossed a few
+   picoseconds from the fitted aperture. The aperture differs that much from latch to latch at
+   the upper crossings. The margin is now a time window around the instant. At tt a window of
+   3 ps fails one sample and 5 ps none, and we use 10 ps.
+
+vlnggen names the library .so
+   ngspice's vlnggen script names its library after the first .v source, and our sources are
+   .sv, so it wrote a hidden file named .so. It also ends with status 0 when Verilator fails.
+   The cosim target renames the library and checks that it exists.
+
 Engine
 ------
 

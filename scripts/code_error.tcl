@@ -162,10 +162,10 @@ proc codeerror::read_at {times values t hint} {
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
-# Latch k of a channel compares phase k with phase k+1 and gives q = 1 when phase k is higher.
-# Returns one dict per clock edge and channel: the decision instant's pair differences, the
-# ring's supply and each pair's common mode there are read later; here the crossings of every
-# pair within the window after the edge, with the latch's decision, place the aperture.
+# Latch k gives q = 1 when phase k is above phase k+1. Returns every crossing of a channel's pairs
+# within the window after each clock edge as {delay kind seen}: the delay from the edge, upper or
+# lower (the pair's common mode against half the ring's supply), and whether the latch, read at
+# the next edge, decided on the sign after the crossing.
 proc codeerror::crossings_after {data channel edges vdd} {
     variable stages
     variable window
