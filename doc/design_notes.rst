@@ -294,9 +294,9 @@ Ring start in the model bench
 Whole-circuit check blind between its window's ends
    The function figure takes each level's mean count, which is the ring's phase advance from
    the level's first sample to its last divided by 20. A one-step error on a sample in between
-   cancels in that sum, and one on an end sample moves the figure by 0.05 LSB at most, and the
-   bench saved only ph_main0 and ph_half0, so no sample could be checked on its own. The bench
-   now saves both rings' 15 phases, both supplies and the 30 latch outputs, and the script
+   cancels in that sum, and one on an end sample moves the figure by 0.05 LSB at most. The
+   bench saved only ph_main0 and ph_half0, so no sample could be checked on its own. It now
+   saves both rings' 15 phases, both supplies and the 30 latch outputs, and the script
    compares every word with the ring's own phase. Latch k gives 1 when phase k is above phase
    k+1, so the ring's own word at an instant is the sign of each adjacent pair, and the script's
    copy of the decode (it agrees with rtl/jiaro_decode.sv on all 32,768 words) turns either word
@@ -315,10 +315,19 @@ Latch aperture
    those they missed with the fewest exceptions. It does this separately for lower and upper
    crossings (the pair's mean below or above half of vreg), since the PMOS input pair decides
    the first and the latch stage the second. It counts from clk, so it includes the array's
-   clock buffer and each latch's own clock inverter. At tt (extracted core) the aperture is
-   135.3 ps at lower crossings and 150.8 ps at upper ones, and the 1 and 3 exceptions lie within
-   3.5 ps of it. A decision whose pair crosses within 10 ps of its instant may go either way, so
-   a sample passes when its phase is one that the ring's word gives with those bits free.
+   clock buffer and each latch's own clock inverter. A decision whose pair crosses within 10 ps
+   of its instant may go either way, so a sample passes when its phase is one that the ring's
+   word gives with those bits free. With the extracted core:
+
+   ====== ============= ============= ========== ============== =============
+   Corner Lower (ps)    Upper (ps)    Exceptions Sample errors  CPU (s)
+   ====== ============= ============= ========== ============== =============
+   tt     135.3         150.8         1 and 3    0 of 148       892
+   slow   201.9         195.8         1 and 3    0 of 148       825
+   fast   104.6         115.7         0 and 0    0 of 148       1,016
+   ====== ============= ============= ========== ============== =============
+
+   At tt the exceptions lie within 3.5 ps of the aperture.
 
 First per-sample check failed three samples at tt
    With a tie margin of 2 % of vreg (about 16 mV, or 1.6 ps at the pairs' slope of about
@@ -326,6 +335,32 @@ First per-sample check failed three samples at tt
    picoseconds from the fitted aperture. The aperture differs that much from latch to latch at
    the upper crossings. The margin is now a time window around the instant. At tt a window of
    3 ps fails one sample and 5 ps none, and we use 10 ps.
+
+Whole bench cost
+   The whole bench took 1,210 s of CPU at tt (extracted core, gear, the front end in Icarus,
+   260 ns), and up to 36 minutes of wall time at fast in CI. We tried each lever on the first
+   40 or 60 ns of the run at tt (CPU seconds, with other work on the machine, so only runs made
+   side by side compare well):
+
+   - The front end in Verilator instead of Icarus: 255 against 273 s over 60 ns, run side by
+     side. The same pair made one after the other read 266 and 206 s, Verilator first, which
+     was the machine's load.
+   - The trapezoidal rule instead of gear: 161 against 183 s over 40 ns, with 229 rejected time
+     points. The ring's period moved by 0.2 %.
+   - KLU instead of Sparse: 139 against 161 s over 40 ns, on the same time points. Over the
+     whole run it bought less (892 against 916 s).
+   - The reset at 7.5 ns instead of 20 ns, and levels of 69 ns entered 1 ns after their step
+     instead of 72 ns and 5 ns: 241.5 ns against 260 ns, with 20 samples on every level
+     (20, 20 and 19 before). Times move in whole clock periods, so the windows keep their
+     place against the edges.
+
+   We kept 20 samples a level. The function figure compares a level's mean count with the
+   ring's rate over the same decisions, and the end samples' fractional phases leave up to 1/N
+   LSB in it, so 20 samples keep that at half the 0.1 LSB bar. The per-sample check guards each
+   word but not that mean. A maximum step of 50 ps (199 s over 40 ns, with 1,756 rejected time
+   points) or 20 ps (179 s), and a looser Newton test (vntol 1e-5, abstol 1e-10, 168 s), cost
+   more. reltol 2e-3 saved 8 % over 40 ns and was not taken. The final deck takes 892 s at tt,
+   825 s at slow and 1,016 s at fast.
 
 vlnggen names the library .so
    ngspice's vlnggen script names its library after the first .v source, and our sources are
