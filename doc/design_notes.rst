@@ -333,8 +333,10 @@ First per-sample check failed three samples at tt
    With a tie margin of 2 % of vreg (about 16 mV, or 1.6 ps at the pairs' slope of about
    10 mV/ps), the first run at tt failed 3 samples, each at a latch whose pair crossed a few
    picoseconds from the fitted aperture. The aperture differs that much from latch to latch at
-   the upper crossings. The margin is now a time window around the instant. At tt a window of
-   3 ps fails one sample and 5 ps none, and we use 10 ps.
+   the upper crossings. The margin is now a time window around the instant, and we use 10 ps.
+   At tt a window of 3 ps fails one sample and 5 ps none. At slow 6 ps fails one sample and
+   7 ps none, so the window has about 3 ps to spare there, and a redesigned latch should be
+   checked against it. At fast no decision lies within 5 ps of the aperture.
 
 Whole bench cost
    The whole bench took 1,210 s of CPU at tt (extracted core, gear, the front end in Icarus,
