@@ -305,7 +305,8 @@ Whole-circuit check blind between its window's ends
    the next clock edge, where the front end captures it, and a q closer than a quarter of the
    supply to mid-supply there counts as wrong. whole.sample_errors counts the samples whose
    phase is off by a step or more, and the log lists each latch's decisions against the sign of
-   its pair.
+   its pair. In the saved tt run, flipping any one of the 15 bits of the main word sampled at
+   125.1 ns fails exactly that sample.
 
 Latch aperture
    The latches sample some time after the clock edge, and the check needs that instant. We
