@@ -104,3 +104,23 @@ datasheet-plots:
 	python3 scripts/datasheet_plots.py --sweeps build/model/sweeps.txt --out doc \
 		--model $(foreach corner,tt slow fast,build/signoff/jiaro/spec/model/$(corner)) \
 		--psrr $(foreach corner,tt slow fast,build/signoff/jiaro/spec/psrr/$(corner)_vin_0.95)
+
+# Array bench outside CI: one ring with its real latch array, nominal devices, at tt and fast with
+# the input at 0.95 and 0.75 V, and at slow at 0.75 V (CI runs slow at 0.95 V with mismatch).
+# Each run's wrong decisions and apertures, then the lines of any wrong decision.
+ARRAY_RUNS := tt-0.95 tt-0.75 fast-0.95 fast-0.75 slow-0.75
+
+.PHONY: array-corners array-force
+
+array-corners: layout-extracted
+	$(MAKE) -j3 $(addprefix build/array/,$(addsuffix .out,$(ARRAY_RUNS)))
+	@for run in $(ARRAY_RUNS); do echo "$$run: $$(grep -h ' = ' build/array/$$run/spec/array/*/post.log | tr '\n' ' ')"; done
+	@grep -h "^wrong" build/array/*/spec/array/*/post.log || true
+
+build/array/%.out: array-force
+	@mkdir -p build/array
+	@set -- $(subst -, ,$*); \
+	signoff sim signoff/jiaro.toml array --corner $$1 --at vin=$$2 --samples 0 -j 1 \
+		--out build/array/$* >$@ 2>&1; echo "rc=$$?" >>$@; tail -n 3 $@
+
+array-force:

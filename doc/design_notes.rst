@@ -136,9 +136,7 @@ StrongARM too slow at slow
    The single-stack PMOS-input StrongARM took 0.81 ns at best to resolve 1 mV at slow, against
    0.6 ns. At ss, 1.08 V and -40 C, Vtn + \|Vtp\| is about 1.12 V, above the supply, so the
    cross-coupled pair barely regenerates. Wider or longer regenerating devices did not help. We
-   moved to a double-tail latch: the PMOS input stage has its own clocked tail, and the latch
-   stage has an NMOS tail and is released by the input stage's outputs. It resolves 1 mV in
-   0.37 to 0.44 ns at slow and 0.23 ns at tt.
+   moved to a double-tail latch with a PMOS input stage.
 
 Ring phases cross near the rails
    A phase latch compares two adjacent phases, which are complementary, so their difference
@@ -147,35 +145,145 @@ Ring phases cross near the rails
    94 % of vreg at tt, slow and fast, highest at 0.863 V. The latch bench therefore decides 1 mV
    at 0.865 V and at 0.086 V.
 
-Latch decision time at slow
-   The latch bench gives 0.575 ns at slow for q rising after +1 mV at the upper crossing, and
-   0.518 ns at the lower one, with the array's clock buffer, 500 ohm and 130 fF on each input
-   and 4 fF on q (schematic). That leaves 25 ps to the project's 0.6 ns row. tt gives 0.307 ns
-   and fast 0.212 ns. A q keeper drawn at 1.5 um instead of 0.15 um gives 0.674 ns at slow, and
-   that slip is the planted fault on this row.
+The first double-tail latch decided from its history
+   The PMOS-input double-tail latch passed the old latch bench, whose sign alternated on every
+   edge, with 0.575 ns at slow. Driven with repeated signs it alternates: on the present bench
+   (below) it gives 9 wrong decisions of 18 at tt, at both crossings, and a dead band covering
+   every step up to 9 mV (schematic latch, latch bench, tt, nominal; 327 fJ per cycle). Two
+   causes. At the upper crossing its PMOS pair is off (dp and dm stay near -0.15 V), so the
+   latch stage decides alone. At both crossings its NMOS latch tail starts with the clock, while
+   dp and dm move only after the local clock inverter and the pair: for 50 to 100 ps the latch
+   stage amplifies whatever imbalance outp and outm have, and the largest is the q driver's gate
+   on outm, whose load depends on q. A complementary input stage on the same latch stage still
+   alternated at the lower crossing for that reason (tt, 1 mV and 10 mV).
 
-Input stage off at the upper crossing
-   At the upper crossing the latch takes 326 fJ per cycle at tt, and 436 fJ at ss, -40 C,
-   1.32 V, against the plan's 60 fJ. The lower crossing takes 34 to 69 fJ. With both inputs near
-   0.865 V the PMOS input pair conducts too little to lift dp and dm, which stay between -0.3 and
-   0 V. The pull-ups that they gate stay on, and the latch stage decides against them with about
-   160 uA for the whole clock-high half. Only the latch at the moving ring edge sees both inputs
-   high, so the array's mean lies far below this case, which we have not measured. The decision
-   there comes from the latch stage rather than the input pair, so its offset at that crossing
-   needs a mismatch run. Open.
+Complementary double-tail latch
+   circuits/jiaro_strongarm.sp now has two input stages. A PMOS stage (0.4 um pair, 1.4 um
+   tail on the inverted clock) decides the lower crossing: dp and dm rise from 0 V, dp first when
+   inp is lower. An NMOS stage (0.3 um pair, 0.6 um tail on the clock) decides the upper one: np
+   and nm fall from the supply, np first when inp is higher, and small inverters turn them into
+   ep and em, which rise. The latch stage is precharged high by the clock and has one tail per
+   side: outp discharges through devices gated by dp or em, outm through dm or ep, so nothing
+   flows in it until an input stage has moved, and it cannot start from its history. A stage
+   whose pair is off adds nothing. q's PMOS drivers take their gates from set and reset inverted
+   again rather than from outm and outp, so q does not load the latch stage by its level.
 
-Slow SR output
-   A NOR set-reset latch with stacked PMOS added about 150 ps. Push-pull drivers from the latch
-   outputs with a weak keeper hold q for the rest of the period instead.
+Regeneration at slow
+   With outp and outm discharged by both tails the latch stage fell to about 0.53 V at slow, where
+   both its NMOS and PMOS are near threshold, and 1 mV took 0.86 ns (upper) and 0.96 ns (lower).
+   Two 0.15 um PMOS pull-ups, each gated by its own output's inverter (set or reset), hold the
+   outputs up while they regenerate; the loser's turns off as it falls, so none fights the
+   latch after the decision. With 1.2 um tails, the larger PMOS stage and 0.6/0.3 um set and
+   reset inverters, 1 mV takes 0.592 ns at slow.
 
-Kickback
-   With 1 um input devices the kickback on a ring phase was 16 mV. The input pair is now 0.2 um
-   wide, which gives 4.1 mV peak to peak at tt. Clock-driven compensation dummies made it worse,
-   because they act before the input drains move.
+Latch bench
+   benches/latch.sp drives the latch under test through 500 ohm and 130 fF per input, among its
+   two neighbours (which share its inputs) and two instances of six latches each (m=6) on the
+   array's clock buffer, with 4 fF on every q. Each crossing gets one staircase, one step per
+   clock: -9, -3, -1, +1, +1, +3, +9, -1, -1 mV, 18 edges in all. scripts/latch_decision.tcl
+   judges every decision against the sign driven at its edge; any wrong one makes decision_ns the
+   whole period (3.125 ns, past the row). The 1 mV decisions that move q (-1 to +1, and +9 to -1)
+   are timed. It prints the dead band at each crossing (the largest step that q failed to follow,
+   0 when none), energy per cycle, and kickback: the peak to peak over one period of each input
+   against an unloaded copy of its RC network. The m=6 instances gave the same clock edge and
+   decisions as twelve latches at tt at a third of the CPU; reltol 1e-3 and 1e-4 gave the same
+   decision times at slow to 1 ps.
 
-Slow clock edges
-   A clock buffer of 1u/2u then 4u/8u gave 115 ps edges at the latches. It is now 3u/6u then
-   12u/24u, with 55 ps and 45 ps edges.
+Latch results
+   Schematic latch, latch bench, nominal devices, run of this branch:
+
+   ====== =========== =========== ========= ========= =========== =====
+   corner decision ns wrong of 18 dead band energy fJ kickback mV CPU s
+   ====== =========== =========== ========= ========= =========== =====
+   tt     0.374       0           none      74        8.0         83
+   slow   0.592       0           none      57        6.2         86
+   fast   0.252       0           none      110       10.3        88
+   ====== =========== =========== ========= ========= =========== =====
+
+   The slowest is always q rising after -1 to +1 mV at the lower crossing (slow: 0.576, 0.550,
+   0.592, 0.566 ns for the four timed edges). Energy is the worst period, q moving; held periods
+   take 41 to 51 fJ at slow. Clock edges at the latches stay 45 to 65 ps (10 to 90 %), so the
+   15-latch buffer of jiaro_latches.sp still serves. The planted fault (q keeper's NMOS at
+   1.5 um) gives 0.613 ns at slow (0.392 tt, 0.269 fast), so latch_decision still catches it,
+   13 ps past the row (patch applied to a copy of this branch, latch bench, nominal).
+
+Kickback over the plan
+   The kickback is 6.2 to 10.3 mV peak to peak against the plan's 5 mV; the old latch gave
+   4.1 mV on the same bench. The larger part comes at the clock's falling edge, when dp and dm
+   are reset (-4.6 mV at the lower crossing, tt) or np and nm precharged (+4.3 mV at the upper);
+   the rising edge gives -2.4 and +3.4 mV. Reset and precharge devices of 0.5 um length gave
+   6.6 mV at tt and 0.607 ns at slow; with a 0.3 um PMOS pair as well, 5.0 mV at tt and 4.6 mV at
+   slow, but 0.626 ns. Open: the kickback is in the array bench's decisions, but not yet in the
+   replicas that the vco and other benches load the rings with (below).
+
+Replicas not yet updated
+   benches/jiaro_phase_load.sp still holds the old input stage (0.2 um PMOS pair, 0.4 um tail,
+   no NMOS stage). The array bench uses it on the half ring as asked; the benches that load both
+   rings with it (vco, psrr, loop, startup, model) do not yet see the new latch's input load.
+
+Array bench
+   benches/array.sp runs the drawn core (extracted) with vin and vhalf at the input, the real
+   jiaro_latches on the main ring and the replicas on the half ring, the clock at 320 MHz with
+   50 ps edges through 50 ohm, from alternating levels (.ic). It judges 16 clocks from the fourth
+   (9.5 ns). scripts/array_decisions.tcl reads each latch's q one period after each clock edge
+   (50 % at clk) and finds, for each latch and crossing (upper: the pair crosses above vreg / 2),
+   the instant in 0 to 250 ps after the edge, on a 1 ps grid, at which fewest of its decisions
+   disagree with the sign of its pair; those that still disagree are wrong, as is one whose pair
+   keeps its sign against it through the window, or a q between 20 and 80 % of the supply. A
+   decision whose pair differs by less than 0.1 mV at that instant is a near-tie, counted
+   neither way and printed. The aperture printed for a crossing is the median of the latches'
+   instants, with each latch's range. The row array_decisions holds the wrong decisions at zero
+   at slow, 0.95 V, five mismatch samples.
+
+Array results
+   Schematic latches with the extracted core, array bench, 16 clocks, 240 decisions per run,
+   scripts/array_decisions.tcl as committed (the 400 ps window; the runs' own post logs were
+   read again with it). Apertures in ps after the clock's 50 % at clk; "allowed" is the range of
+   upper-minus-lower differences that the decisions leave where both crossings have one common
+   instant.
+
+   ================== ===== ======== ======== ========== ======== =====
+   run                wrong upper ps lower ps difference allowed  CPU s
+   ================== ===== ======== ======== ========== ======== =====
+   slow 0.95 sample 1 1     178      235.5    -57.5      -64..-51 487
+   slow 0.95 sample 2 0     203      248      -45        -49..-41 487
+   slow 0.95 sample 3 0     191.5    219.5    -28        -35..-21 476
+   slow 0.95 sample 4 0     187      242      -55        -106..-4 448
+   slow 0.95 sample 5 0     168.5    223      -54.5      (median) 494
+   tt 0.95 nominal    0     129.5    162.5    -33        (median) 458
+   tt 0.75 nominal    0     187.5    154      33.5       -35..102 417
+   fast 0.95 nominal  0     99.5     115.5    -16        -29..-3  507
+   fast 0.75 nominal  0     123      120      3          -4..10   303
+   slow 0.75 nominal  0     238      237.5    0.5        -75..76  294
+   ================== ===== ======== ======== ========== ======== =====
+
+   The slow samples are the CI row (signoff sim signoff/jiaro.toml array --corner slow); the
+   others come from one run of make array-corners (nominal, one sample each). Both printed their
+   own summaries with an earlier form of the script (a 250 ps window, medians only); the figures
+   here are the same runs read again. "(median)": no one instant served every latch at one
+   crossing, each latch's own range being consistent; at tt 0.95 V
+   latch 0 must sample before 128 ps at the upper crossing and latch 7 after 132 ps, nominal
+   devices, so the extracted phases differ among themselves by a few ps. The old latch sampled
+   at 72 to 79 ps (upper) and 59.5 to 61 ps (lower) at tt: the new input stages sample later,
+   and the lower crossing now later than the upper at 0.95 V.
+
+Wrong decision at slow, sample 1
+   Latch 4 (ph4 against ph5) at the lower crossing: at clock 3 its pair crossed 229.6 ps after
+   the clock (falling, 23.9 mV/ps) and it decided the sign before the crossing; at clock 11 its
+   pair crossed later, at 233.5 ps (falling, 16.4 mV/ps), and it decided the sign after it. No
+   single instant explains both. vreg was still settling from the start: 1.051 V at clock 3 and
+   0.958 V at clock 11, so the pair crossed at 0.117 V and 0.091 V. The PMOS stage integrates its
+   input while dp and dm rise, and its effective instant moves with the crossing's level and
+   slopes; at slow it lies so late (about 230 ps) that the ring crosses while the latch decides.
+   A 1 mV offset shifts the instant by only 0.05 ps at these slopes, so the mismatch sample
+   matters by which latch meets such a pair of crossings, not by its offset. The failing case
+   stays in the row. ARRAY_5P
+
+Array bench cost
+   Each run costs 417 to 507 s of CPU on a machine running 10 to 17 jobs on 8 cores, about
+   8.5 s per simulated ns; 32 clocks cost 741 s at tt. The row's five slow samples took 40
+   CPU-minutes, against the 15 that CI allows for it. Fewer clocks leave most latches without a
+   crossing in their window, and the check then judges little beyond steady pairs. Open.
 
 Engine front end
 ----------------
