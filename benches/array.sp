@@ -8,8 +8,8 @@
 * drives the real latch array and the half ring the latch input replicas, as in benches/vco.sp.
 * Decisions are judged over 16 clocks from the fourth on (9.5 ns): the rings start from alternating
 * levels and travel within a few ns, and vreg need not have settled, since each decision is compared
-* with the phases of its own clock. 32 clocks cost 741 s of CPU at tt on a loaded machine; 16 keep
-* the five mismatch samples at slow near CI's 15 minutes for this row.
+* with the phases of its own clock. 32 clocks cost 741 s of CPU at tt on a loaded machine, 16 cost
+* 450 to 500 s at slow: the row's five samples take about 40 CPU-minutes, more than CI allows.
 .param vin=0.95 skip=3 clocks=16
 .csparam skip={skip} clocks={clocks} fclk={fclk} supply={vdd}
 

@@ -281,7 +281,7 @@ Wrong decision at slow, sample 1
 
 Array bench cost
    Each run costs 417 to 507 s of CPU on a machine running 10 to 17 jobs on 8 cores, about
-   8.5 s per simulated ns; 32 clocks cost 741 s at tt. The row's five slow samples took 40
+   8.5 s per simulated ns; 32 clocks cost 741 s at tt (with an earlier sizing of the latch). The row's five slow samples took 40
    CPU-minutes, against the 15 that CI allows for it. Fewer clocks leave most latches without a
    crossing in their window, and the check then judges little beyond steady pairs. Open.
 
