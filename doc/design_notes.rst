@@ -277,7 +277,12 @@ Wrong decision at slow, sample 1
    slopes; at slow it lies so late (about 230 ps) that the ring crosses while the latch decides.
    A 1 mV offset shifts the instant by only 0.05 ps at these slopes, so the mismatch sample
    matters by which latch meets such a pair of crossings, not by its offset. The failing case
-   stays in the row. ARRAY_5P
+   stays in the row. The same sample run again with a 5 ps time step (405 s of CPU) had no wrong
+   decision, but its ring drifted against the clock differently (latch 4's pair crossed 171.5 ps
+   after clock 3 instead of 229.6 ps), so that pair of crossings did not recur: the rerun says
+   nothing about how rare the case is, only that the conflict, 4 ps, is near the bench's time
+   resolution. Open: a longer run at slow, and the latch's instant against the crossing's level
+   measured directly.
 
 Array bench cost
    Each run costs 417 to 507 s of CPU on a machine running 10 to 17 jobs on 8 cores, about
