@@ -170,7 +170,8 @@ Complementary double-tail latch
 
 Regeneration at slow
    With outp and outm discharged by both tails the latch stage fell to about 0.53 V at slow, where
-   both its NMOS and PMOS are near threshold, and 1 mV took 0.86 ns (upper) and 0.96 ns (lower).
+   both its NMOS and PMOS are near threshold, and 1 mV took 0.86 ns (upper) and 0.96 ns (lower)
+   on an exploratory bench like the latch bench (15 latches, 5 ps step, schematic, nominal).
    Two 0.15 um PMOS pull-ups, each gated by its own output's inverter (set or reset), hold the
    outputs up while they regenerate; the loser's turns off as it falls, so none fights the
    latch after the decision. With 1.2 um tails, the larger PMOS stage and 0.6/0.3 um set and
