@@ -1,5 +1,4 @@
 * jiaro phase latch, complementary-input double-tail latch
-* LEAD TO LATCH HELPER (read, act, then delete this line): benches/jiaro_phase_load.sp is now yours too. It is the latch-input replica that loads every ring node in the vco, model-free core benches and any bench of yours; it must mirror your new input stage (gate load and kickback on ph), but every device in it costs CPU in the vco bench at three corners (today 77 devices a ring, the core has 94), so keep the replica to the devices that touch or swing against the ring nodes (input pairs, their tails and the nodes that swing at their drains), say in its comment what it leaves out and why, and report the vco bench CPU at tt before and after (signoff sim signoff/jiaro.toml vco --corner tt).
 
 * Adjacent ring phases cross near both rails: at 5 to 15 % and 86 to 94 % of vreg (0.75 to 0.95 V),
 * up to 0.865 V. A PMOS input stage alone is off at the upper crossing, where the old latch decided
@@ -15,7 +14,8 @@ xmcp clkb clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.
 xmcn clkb clk vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * PMOS input stage, for the lower crossing: dp and dm rise from 0 V, dp first when inp is lower.
-* Input pairs this small keep the kickback on the 130 fF ring node below 5 mV.
+* Small input pairs limit the kickback on the 130 fF ring node, which still reads 6 to 10 mV peak to
+* peak with both stages at the latch bench's corners, over the plan's 5 mV.
 xmtail tail clkb vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 xmip dp inp tail vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xmim dm inn tail vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
