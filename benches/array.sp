@@ -1,16 +1,15 @@
 * Jiaro array bench: one ring with its fifteen latches, every decision against the sign of its pair
 .include ../circuits/jiaro_core.sp
 .include ../circuits/jiaro_latches.sp
-.include jiaro_phase_load.sp
 .include bias_clock.sp
 
-* The drawn core (signoff simulates its extraction) runs both rings from one input; the main ring
-* drives the real latch array and the half ring the latch input replicas, as in benches/vco.sp.
-* Decisions are judged over 16 clocks from the fourth on (9.5 ns): the rings start from alternating
-* levels and travel within a few ns, and vreg need not have settled, since each decision is compared
-* with the phases of its own clock. 32 clocks cost 741 s of CPU at tt on a loaded machine, 16 cost
-* 450 to 500 s at slow: the row's five samples take about 40 CPU-minutes, more than CI allows.
-.param vin=0.95 skip=3 clocks=16
+* The drawn core (signoff simulates its extraction) runs both rings from one input, and the main
+* ring drives the real latch array. The half ring runs without latch loads, because only the main
+* array is judged and the two rings share nothing but the 1 ohm supply source.
+* The rings start from alternating levels whose high level is the input, which leaves vreg about
+* 50 mV high when they are let go, and it settles within 1 mV in 8 clocks. Decisions are judged
+* over the 16 clocks after that, so that the pairs cross at the levels of the settled ring.
+.param vin=0.95 skip=8 clocks=16
 .csparam skip={skip} clocks={clocks} fclk={fclk} supply={vdd}
 
 * supply, 1 ohm source
@@ -35,10 +34,6 @@ xlatches vdd_pin 0 clk
 + ph_main8 ph_main9 ph_main10 ph_main11 ph_main12 ph_main13 ph_main14
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 jiaro_latches
 
-* latch input replicas on the half ring
-xload_half vdd_pin 0 clk ph_half0 ph_half1 ph_half2 ph_half3 ph_half4 ph_half5 ph_half6 ph_half7
-+ ph_half8 ph_half9 ph_half10 ph_half11 ph_half12 ph_half13 ph_half14 jiaro_phase_load
-
 * wire to the engine on every output and the clock spine, as in jiaro_pair
 xwire_clk clk 0 cparasitic c=30f
 xwire_q0 q0 0 cparasitic c=4f
@@ -57,12 +52,13 @@ xwire_q12 q12 0 cparasitic c=4f
 xwire_q13 q13 0 cparasitic c=4f
 xwire_q14 q14 0 cparasitic c=4f
 
-* both rings start from alternating levels, as in benches/whole.sp
-.ic v(ph_main0)=0 v(ph_main1)=0.7 v(ph_main2)=0 v(ph_main3)=0.7 v(ph_main4)=0 v(ph_main5)=0.7
-+ v(ph_main6)=0 v(ph_main7)=0.7 v(ph_main8)=0 v(ph_main9)=0.7 v(ph_main10)=0 v(ph_main11)=0.7
-+ v(ph_main12)=0 v(ph_main13)=0.7 v(ph_main14)=0 v(ph_half0)=0 v(ph_half1)=0.7 v(ph_half2)=0
-+ v(ph_half3)=0.7 v(ph_half4)=0 v(ph_half5)=0.7 v(ph_half6)=0 v(ph_half7)=0.7 v(ph_half8)=0
-+ v(ph_half9)=0.7 v(ph_half10)=0 v(ph_half11)=0.7 v(ph_half12)=0 v(ph_half13)=0.7 v(ph_half14)=0
+* both rings start from alternating levels
+.ic v(ph_main0)=0 v(ph_main1)={vin} v(ph_main2)=0 v(ph_main3)={vin} v(ph_main4)=0 v(ph_main5)={vin}
++ v(ph_main6)=0 v(ph_main7)={vin} v(ph_main8)=0 v(ph_main9)={vin} v(ph_main10)=0 v(ph_main11)={vin}
++ v(ph_main12)=0 v(ph_main13)={vin} v(ph_main14)=0 v(ph_half0)=0 v(ph_half1)={vin} v(ph_half2)=0
++ v(ph_half3)={vin} v(ph_half4)=0 v(ph_half5)={vin} v(ph_half6)=0 v(ph_half7)={vin} v(ph_half8)=0
++ v(ph_half9)={vin} v(ph_half10)=0 v(ph_half11)={vin} v(ph_half12)=0 v(ph_half13)={vin}
++ v(ph_half14)=0
 
 * decisions and phases are compared within one run, so a looser tolerance serves
 .option reltol=1e-3
@@ -83,5 +79,6 @@ echo "skip $&skip" >> array.events
 echo "count $&clocks" >> array.events
 echo "supply $&supply" >> array.events
 rusage time
+shell tclsh $ROOT/scripts/cpu_self.tcl ngspice
 .endc
 .end

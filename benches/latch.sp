@@ -173,5 +173,6 @@ echo "sign17 -1" >> latch.events
 echo "input17 -1" >> latch.events
 echo "common17 $&cm_low" >> latch.events
 rusage time
+shell tclsh $ROOT/scripts/cpu_self.tcl ngspice
 .endc
 .end
