@@ -6,8 +6,9 @@ requirements and the plan. They worked concrete cases through it by reading and 
 reported only faults that they could show. A second reading of the plan added three cases
 (rows 13 to 15), and a review of the first landing, which read the netlists, benches, scripts
 and logs and ran a clean clone's CI, added rows 16 to 23. A reading of the plan for the engine
-and the model against the circuits as built, by arithmetic only, added rows 24 to 28. Each row
-names the run or test that covers it now.
+and the model against the circuits as built, by arithmetic only, added rows 24 to 28. A review of
+the engine landing, which ran the latch alone and in its array and a clean clone's CI on two cores,
+added rows 29 to 32. Each row names the run or test that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -225,3 +226,51 @@ names the run or test that covers it now.
      - The figure compares the channel model's own output at 0.78, 0.85 and 0.92 V with settled
        transistor levels in the same bench.
      - model bench (curve_error_pct).
+   * - 29
+     - The phase latch cannot resolve a small input at the ring's upper crossing. Alone at a common
+       mode of 0.865 V, with 500 ohm and 130 fF on each input, stepped from -150 to +150 mV one step
+       a clock, q alternates on every clock at tt and slow, because the PMOS input pair is off and
+       the latch stage decides from its own history (326 fJ a cycle). The latch bench alternated the
+       sign on every edge, so a toggling latch passed latch_decision.
+     - medium
+     - A complementary input stage: the PMOS pair decides the lower crossing and an NMOS pair the
+       upper one, and the precharged latch stage draws nothing until an input stage moves. The latch
+       bench drives repeated signs (-9, -3, -1, +1, +1, +3, +9, -1, -1 mV) at both crossings, fails
+       any wrong decision and prints the dead band. A bench of one ring with its real latch array
+       judges every decision against the sign of its pair at the latch's own sampling instant. The
+       kickback (6 to 10 mV peak to peak) is over the plan's 5 mV and stays in the pending list.
+     - latch bench at every corner and its keeper fault; array bench at slow with Vin = 0.95 V and
+       five mismatch samples (array_decisions), and at tt and fast and 0.75 V by ``make
+       array-corners``; the whole bench's per-sample count (row 30).
+   * - 30
+     - whole.code_error_lsb cannot see a wrong reading between the ends of its window, since each
+       level's mean count telescopes to (last phase - first phase)/20, and the bench saved only
+       ph_main0 and ph_half0.
+     - medium
+     - The whole bench saves every phase, both ring supplies and every latch output, decodes the
+       ring's own word at the latches' aperture (fitted from the run's own decisions) and counts
+       the samples whose decoded phase is a step or more off (sample_errors, at most 0) and each
+       latch's wrong decisions.
+     - whole bench at every corner (sample_errors).
+   * - 31
+     - CI cost against the machine's size. The clean clone's CI took 322 to 355 CPU-minutes of
+       user time on 8 cores and 147 minutes on 2, past CI's 120-minute cut-off, and the cost table
+       read ngspice's "Total analysis time", which is elapsed time.
+     - high
+     - Each deck prints ngspice's own user and system time and .ci/run the total of make test.
+       The drawn core's span row runs two levels, psrr runs at reltol 1e-3, the model bench sweeps
+       the core without the latch replicas, and the whole bench runs its front end in Verilator with
+       the trapezoidal rule and KLU (design notes, CI cost and Benches).
+     - The README's table of CPU time per run and in all, from the final clean-clone CI run.
+   * - 32
+     - At 1.08 V and 105 C with Vin = 0.95 V the pass device has 126 mV across it against a hot
+       saturation voltage of 185 to 211 mV, gm/gds falls to 2.7 to 4.5 and the loop bench prints no
+       margin, because the loop gain is under one at its lowest tone.
+     - high
+     - The pass device is 2400u/0.2u, which holds gm/gds at 8.5 to 11.5 there with 128 mV across
+       it. PSP gives a saturation voltage of at least 0.15 V at 105 C even in weak inversion, so the
+       device stays 22 to 35 mV short of it, and that stays in the pending list. The loop bench adds
+       a 5 MHz tone, keeps the crossing with the least margin, and fails where even that tone is
+       below one.
+     - ``make crossed`` on the extracted core at ff and ss, 1.08 V, 105 C, both inputs (loop, psrr,
+       startup; README table); loop, psrr and startup at every locked corner.
