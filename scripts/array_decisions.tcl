@@ -136,6 +136,19 @@ proc array::verdict {decision i} {
     return [expr {$sign == [dict get $decision decision] ? 1 : -1}]
 }
 
+# Files a decision judged at instant index (in steps of grid) as wrong, a near-tie, or neither.
+proc array::judge {decision index grid wrongName tiesName} {
+    upvar $wrongName wrong $tiesName ties
+    set verdict [array::verdict $decision $index]
+    set entry [dict merge $decision [dict create instant [expr {$index * $grid}] \
+                                         at [lindex [dict get $decision difference] $index]]]
+    if {$verdict < 0} {
+        lappend wrong $entry
+    } elseif {$verdict == 0} {
+        lappend ties $entry
+    }
+}
+
 # The instant that explains a set of decisions best: {index first last disagreeing}, where first and
 # last bound the longest run of grid points with the fewest disagreeing decisions.
 proc array::instant {decisions points} {
@@ -197,14 +210,7 @@ proc array::measure {dataPath eventsPath} {
                 }
                 incr i
             }
-            set verdict [array::verdict $decision $index]
-            set entry [dict merge $decision [dict create instant [expr {$index * $grid}] \
-                                                 at [lindex [dict get $decision difference] $index]]]
-            if {$verdict < 0} {
-                lappend wrong $entry
-            } elseif {$verdict == 0} {
-                lappend ties $entry
-            }
+            array::judge $decision $index $grid wrong ties
         }
     }
     set apertures {}
@@ -224,14 +230,7 @@ proc array::measure {dataPath eventsPath} {
             lassign [array::instant $own $points] index first last
             lappend runs [list $k $first $last]
             foreach decision $own {
-                set verdict [array::verdict $decision $index]
-                set entry [dict merge $decision [dict create instant [expr {$index * $grid}] \
-                                                     at [lindex [dict get $decision difference] $index]]]
-                if {$verdict < 0} {
-                    lappend wrong $entry
-                } elseif {$verdict == 0} {
-                    lappend ties $entry
-                }
+                array::judge $decision $index $grid wrong ties
             }
         }
         # the range that every latch's run allows

@@ -3,8 +3,8 @@
 Jiaro is analog IP for IHP SG13G2: a pair of supply-controlled ring-oscillator first-order
 delta-sigma ADC channels, meant to sit beside busy digital logic on a 1.2 V supply. Each channel's
 regulating buffer sets the supply of a 15-stage inverter ring to the input voltage (0.75 to 0.95 V),
-the ring turns that voltage into phase, and double-tail latches sample the 15 phases at
-320 MHz. The main channel sees Vin and the half channel sees (Vin + Vcm)/2 through an rppd
+the ring turns that voltage into phase, and double-tail latches with a PMOS and an NMOS input
+stage sample the 15 phases at 320 MHz. The main channel sees Vin and the half channel sees (Vin + Vcm)/2 through an rppd
 divider, so twice the half output minus the main output holds only distortion and gain mismatch.
 A SystemVerilog engine decodes the phases, tracks the counts, decimates them to 16-bit words at
 20 MS/s, subtracts one fixed origin from both channels and calibrates the harmonic distortion in
@@ -196,7 +196,8 @@ faults and jiaro_core.toml, which run after it.
     make              # whole circuit at tt; prints each decoded level, its power and 2*half - main
     make test         # the project's own tests, then signoff run on each configuration
     make cpu          # CPU time of every simulation of the last signoff runs
-    make crossed      # the benches at the crossed corners (outside CI, about 70 CPU-minutes)
+    make crossed      # the benches at the crossed corners on the extracted core (outside CI)
+    make array-corners  # the array bench at tt and fast and at 0.75 V, nominal (outside CI)
     make layout       # draws jiaro_core into build/layout
     make layout-png   # redraws doc/jiaro_core_layout.png from the layout
     make flow         # the engine through the stock OpenROAD flow (outside CI, about 95 CPU-minutes; FLOW_CORES=6 for threads)
@@ -216,20 +217,22 @@ pending list, `signoff/pending`.
 
 | Bench | What runs | Figures |
 |---|---|---|
-| vco | jiaro_core with latch input replicas, vin and vhalf together over 21 levels of 10 mV, 25 ns each after an 80 ns start | span_ratio, falling_steps, misfit_pct (each ring) |
-| psrr | jiaro_core at the row's input, a 50 mV step on vdd, then a 20 mV tone at 1 MHz | dc_db, f1m_db, gate_ratio (each buffer) |
-| loop | jiaro_core with both feedback inputs opened, eight injected tones from 10 to 80 MHz | pm_deg, ugf_mhz (each buffer) |
+| vco | jiaro_core with latch input replicas (both input stages of every latch), vin and vhalf together over 21 levels of 10 mV, 25 ns each after an 80 ns start; jiaro_core.toml runs only the two end levels (`benches/vco_ends.sp`) | span_ratio, falling_steps, misfit_pct (each ring) |
+| psrr | jiaro_core at the row's input, a 50 mV step on vdd, then a 20 mV tone at 1 MHz, reltol 1e-3 | dc_db, f1m_db, gate_ratio (each buffer) |
+| loop | jiaro_core with both feedback inputs opened, injected tones from 5 to 80 MHz over 200 ns; the crossing with the least margin is judged | pm_deg, ugf_mhz (each buffer) |
 | startup | jiaro_core, vdd and ibias ramped in 100 ns with the input at 0.95 V, then a step to 0.75 V and back | settle_ns, travelling_edges, slew_v_per_us (each channel) |
-| latch | one phase latch among fifteen on the array's clock buffer, 1 mV of either sign at both ring crossings | decision_ns, energy_fj |
-| whole | jiaro_pair with the front end in Icarus through d_cosim, a staircase of 0.78, 0.85 and 0.92 V, 20 samples a level | code_error_lsb, analog_mw |
-| model | command bench: jiaro_core swept from 0.72 to 0.99 V and back to vcm with three settled levels (nominal only), .noise of each schematic buffer and of one ring stage, the divider's operating point; then both channel models with the engine in Verilator for 2^19 words, per corner and mismatch sample | curve_error_pct, thd_gain_db, settle_samples, sndr_db, each channel's curve, offset, noise and bandwidth, the shape difference |
+| latch | one phase latch among its neighbours on the array's clock buffer, a staircase of -9, -3, -1, +1, +1, +3, +9, -1, -1 mV at each ring crossing; any wrong decision fails | decision_ns, wrong_decisions, deadband_upper_mv, deadband_lower_mv, energy_fj, kickback_mv |
+| array | jiaro_core with the real latch array on the main ring at the row's input, 16 clocks judged after 8, five mismatch samples at slow | wrong_decisions, aperture_upper_ps, aperture_lower_ps, aperture_difference_ps |
+| whole | jiaro_pair with the front end in Verilator through d_cosim, a staircase of 0.78, 0.85 and 0.92 V, 20 samples a level; every latch word is decoded against the ring's own phase at the latches' fitted aperture | code_error_lsb, analog_mw, sample_errors, latch_errors, aperture_lower_ps, aperture_upper_ps |
+| model | command bench: jiaro_core without latch loads swept from 0.72 to 0.99 V and back to vcm with three settled levels (nominal only), .noise of each schematic buffer and of one ring stage, the divider's operating point; then both channel models with the engine in Verilator for 2^19 words, per corner and mismatch sample | curve_error_pct, thd_gain_db, settle_samples, sndr_db, each channel's curve, offset, noise and bandwidth, the shape difference |
 | rtl | command bench, no corners: the engine bench in Verilator (a synthetic pair with known answers and two channel models), the numpy reference on the same latch words, the Icarus reset test | failures, reference_mismatches, reset_unknowns |
 
 The decks share one set of waveform routines (`scripts/wave.tcl`). Each bench's script reads the
 waveforms that its deck writes and prints the figures, and has tests on synthetic signals in
 `tests/scripts`. psrr, loop and startup judge the buffer and the rings' start and leave the latch
 input replicas out, which cut their cost by three to nine times and moved their figures by under
-1 dB, 0.1 degree and 1 ns (design notes, Bench cost).
+1 dB, 0.1 degree and 1 ns (design notes, Bench cost). The model bench leaves them out too, which
+moves the curve's centre by 0.37 % and its second-order term by 4 % at tt (design notes, CI cost).
 
 ## Files
 
