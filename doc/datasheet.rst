@@ -221,5 +221,12 @@ Limits of this release
   reads 290,816 to 387,840 words against 262,144.
 - The engine does not yet meet 3.125 ns at the slow corner in the stock flow, and one flow run
   takes about 95 CPU-minutes, so the flow runs outside CI.
-- At 105 C with vdd at 1.08 V and Vin at 0.95 V the pass device leaves saturation (crossed
-  corners, outside the specification's corners).
+- At 105 C with vdd at 1.08 V and Vin at 0.95 V, a point inside the specification's supply and
+  temperature range, the pass device has 128 mV across it, 22 to 35 mV short of its saturation
+  voltage. Its gm/gds stays at 8.5 to 11.5 there, the loop crosses at 22 to 26 MHz with at least
+  77 degrees of margin, and the rail rejection is at least 64 dB at DC and 29 dB at 1 MHz
+  (``make crossed``, extracted core).
+- At ss, 1.08 V and 105 C the latch takes 0.603 ns to decide 1 mV (``make crossed``, schematic
+  latch), just past the 0.6 ns that the locked corners meet.
+- The latch's kickback on a ring node is 6 to 10 mV peak to peak, and its worst cycle takes up to
+  110 fJ at fast.

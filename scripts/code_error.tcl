@@ -13,7 +13,9 @@ namespace eval codeerror {
     # per-sample check
     variable channels {main half}
     variable stages 15
-    variable window 250e-12
+    # The new latch samples up to about 250 ps after the clock at slow, so crossings are searched
+    # for well past that.
+    variable window 450e-12
     variable tieWindow 10e-12
     variable qBand 0.25
     variable minimumCrossings 4
