@@ -337,6 +337,13 @@ Array bench cost
    Without the half ring's replicas and with eight more clocks it took 317 s at slow, nominal,
    with few other jobs, so the row's five samples cost about 26 CPU-minutes.
 
+Whole bench's search window at slow
+   The whole bench's script looked for pair crossings up to 250 ps after each clock edge. The new
+   latch samples 216 and 244 ps after the clock at slow, so too few crossings lay after the
+   aperture, and the script stopped with no aperture at slow. It now searches up to 450 ps; on
+   the same slow run it then read no sample error, no wrong latch decision and 0.087 LSB of code
+   error, and tt and fast read as before.
+
 Latch instants spread past the whole bench's tie window
    The whole bench at tt with the new latch counted one sample a step off (main channel,
    106.378 ns, decoded 2 against 1). Latch 2's pair crossed at the upper crossing 11.5 ps after the
@@ -876,3 +883,15 @@ Mismatch draws follow the deck's order
    all five samples by chance, and the row is not robust against the rings' mismatch at fast.
    The core is now the first device in the model bench, so its draws no longer move with the
    fixture.
+
+Cost of the new latch
+   The complementary latch has 46 devices against 27, and its replica 10 against 5. Every bench
+   that carries it costs about twice as much: in a signoff run of the design on this machine the
+   whole bench took 1686, 1634 and 1841 s of CPU at tt, slow and fast (892, 825 and 1016 s with the
+   old latch), the vco bench 1070, 1635 and 1150 s (about 640 s at tt before), and the array
+   bench's five samples at slow about 26 minutes. The simulations of signoff/jiaro.toml came to
+   260 CPU-minutes before its faults, against the 160 that this landing aimed at, and the whole
+   bench at fast runs 31 minutes of one core, past the 30 minutes allowed for one run. Open, and
+   listed in ``signoff/pending``: the levers left are a latch with fewer devices, a replica of one
+   input stage where the ring's load allows it, and fewer clocks in the array bench.
+
