@@ -1,5 +1,6 @@
 # rtl bench: the engine's own bench, its numpy reference and its reset test
 package require Tcl 8.6
+source [file join [file dirname [info script]] cpu_self.tcl]
 
 namespace eval rtlbench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -91,7 +92,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         foreach name {failures reference_mismatches reset_unknowns} {
             puts "$name = [dict get $figures $name]"
         }
-        source [file join [file dirname [info script]] cpu_self.tcl]
         cpuself::report
     } message]} {
         puts stderr "rtl bench: $message"
