@@ -160,8 +160,10 @@ At full scale D spans about +-4,850 LSB. The engine forms its powers from u = D 
 Performance
 -----------
 
-The table and the plots below come from the clean-clone CI run of commit 561a35f on 2026-12-20
-(``signoff run`` of signoff/jiaro.toml), except where a section names another run. The analog rows come from ngspice with jiaro_core
+The table below comes from the clean-clone CI run of commit c112176 on 2026-12-21 (``signoff
+run`` of signoff/jiaro.toml). The plots and the figures in the sections below it come from the
+clean-clone CI run of commit 561a35f on 2026-12-20, before the complementary latch and the wider
+pass device, except where a section names another run; they have not been redrawn. The analog rows come from ngspice with jiaro_core
 simulated from its extracted layout (parallel fingers merged) and the latch arrays, divider and bias
 diode from their schematics. The model rows come from the real-number channel model with the engine
 RTL in Verilator, whose parameters the model bench takes from jiaro_core's extraction at the same
@@ -230,3 +232,5 @@ Limits of this release
   latch), just past the 0.6 ns that the locked corners meet.
 - The latch's kickback on a ring node is 6 to 10 mV peak to peak, and its worst cycle takes up to
   110 fJ at fast.
+- In the whole-circuit bench at tt one sample of 148 is read a step off, because one latch samples
+  12 ps after the others at the upper crossing; the next sample takes the step back.
