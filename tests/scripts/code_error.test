@@ -253,6 +253,11 @@ test samples-late {latches at 140 ps are placed there, not at 70 ps} -body {
     list [dict get $check errors] [expr {abs([lindex [dict get $check apertures lower] 0] - 140e-12) < 3e-12}]
 } -result {0 1}
 
+test samples-slow {latches at 245 ps, where the complementary latch samples at slow, are placed there} -body {
+    set check [dict get [small samples-slow aperture 245e-12] samples]
+    list [dict get $check errors] [expr {abs([lindex [dict get $check apertures lower] 0] - 245e-12) < 3e-12}]
+} -result {0 1}
+
 test samples-falling-edge {latches that sample on the falling clock edge fail} -body {
     small samples-falling aperture 1.63e-9
 } -returnCodes error -match glob -result {*place no aperture*}
